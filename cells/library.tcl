@@ -1,0 +1,19 @@
+# Every TRECS cell: its width in unithd sites, pins, function and device widths.
+# Functions use Liberty's operators (! & | ^) over the cell's own input names.
+# Device widths are in um, and each lies on the ladder of both model sets.
+
+trecs::cell trecs_inv_1 {
+    sites    3
+    inputs   {A}
+    outputs  {Y}
+    function {Y {!A}}
+    widths   {nfet 0.65 pfet 1.0}
+}
+
+trecs::cell trecs_maj3i_1 {
+    sites    7
+    inputs   {A B C}
+    outputs  {Y}
+    function {Y {!((A&B)|(A&C)|(B&C))}}
+    widths   {nfet 0.42 pfet 0.84}
+}
