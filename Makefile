@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(notdir $(wildcard cells/trecs_*))
-PAINT := tcl/trecs/paint.tcl tcl/trecs/magic_cell.tcl cells/library.tcl
+PAINT := tcl/trecs/paint.tcl tcl/magic_cell.tcl cells/library.tcl
 
 export PDK_ROOT
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
@@ -14,7 +14,7 @@ cells: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: cells/%/layout.tcl $(PAINT)
 	@mkdir -p build/gds build/mag build/lef/cells build/logs
-	TRECS_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) tcl/trecs/magic_cell.tcl </dev/null >build/logs/$*.magic.log 2>&1 \
+	TRECS_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) tcl/magic_cell.tcl </dev/null >build/logs/$*.magic.log 2>&1 \
 		|| { tail -20 build/logs/$*.magic.log; exit 1; }
 
 lef: build/lef/trecs.lef

@@ -1,0 +1,43 @@
+set root [pwd]
+lappend auto_path [file join $root tcl]
+
+proc build_cell {root cell} {
+    package require trecs
+    trecs::load_library
+    trecs::cell_get $cell sites
+
+    # ports numbered in the schematic's order
+    set schematic [open [file join $root cells $cell $cell.spice]]
+    set text [read $schematic]
+    close $schematic
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        error "cells/$cell/$cell.spice has no .subckt line for $cell"
+    }
+    set trecs::paint::port_order [string trim $ports]
+
+    # a stale .mag would be loaded and painted over
+    cd [file join $root build mag]
+    file delete -force $cell.mag
+    magic::load $cell
+    magic::snap internal
+    namespace eval trecs::paint [list source [file join $root cells $cell layout.tcl]]
+
+    magic::select top cell
+    magic::drc catchup
+    magic::drc check
+    set errors [magic::drc list count total]
+    puts "drc: $cell has $errors errors in Magic's default rules"
+    foreach {rule places} [magic::drc listall why] {
+        puts "drc: $rule at [lrange $places 0 3]"
+    }
+
+    magic::save $cell
+    magic::gds write [file join $root build gds $cell]
+    magic::lef write [file join $root build lef cells $cell]
+}
+
+if {[catch {build_cell $root $env(TRECS_CELL)} message]} {
+    puts stderr "magic_cell: $::errorInfo"
+    exit 1
+}
+exit 0

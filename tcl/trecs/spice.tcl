@@ -1,0 +1,227 @@
+namespace eval trecs::spice {
+    variable compatibility "Compatibility modes selected: hs a"
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # lines that void a run, matched without regard to case
+    variable refusals {
+        {^\s*error\M}
+        {\merror:}
+        {could not find a valid modelname}
+        {timestep too small}
+        {simulation\(s\) aborted}
+        {can't find model}
+        {unknown subckt}
+    }
+}
+
+proc trecs::spice::userinit_dir {} {
+    return [file join $::trecs::root spice]
+}
+
+proc trecs::spice::models {corner} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
+        error "PDK_ROOT is not set, so the sky130 models can't be found"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "no model library at $path"
+    }
+    return ".lib $path $corner"
+}
+
+# The continuous models define each kit device as a subcircuit, which an M
+# card can't instantiate ("could not find a valid modelname"), so the kit
+# devices of a hand schematic are written as X cards, as sign-off does.
+proc trecs::spice::schematic {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*m\S*\s.*\msky130_fd_pr__} $line]} {
+            set line X[string trimleft $line]
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc trecs::spice::write_deck {folder name text} {
+    file mkdir $folder
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# start one ngspice process in the deck's folder, and return its job
+proc trecs::spice::start {deck} {
+    if {[auto_execok ngspice] eq {}} {
+        error "ngspice is not on the PATH"
+    }
+    set deck [file normalize $deck]
+    set folder [file dirname $deck]
+    set log [file rootname $deck].log
+
+    set saved [pwd]
+    set had [info exists ::env(SPICE_USERINIT_DIR)]
+    if {$had} {
+        set previous $::env(SPICE_USERINIT_DIR)
+    }
+    set ::env(SPICE_USERINIT_DIR) [userinit_dir]
+    cd $folder
+    try {
+        set channel [open |[list ngspice -b [file tail $deck] < /dev/null 2>@1] r]
+    } finally {
+        cd $saved
+        if {$had} {
+            set ::env(SPICE_USERINIT_DIR) $previous
+        } else {
+            unset ::env(SPICE_USERINIT_DIR)
+        }
+    }
+    fconfigure $channel -blocking 0
+    return [dict create deck $deck log $log channel $channel]
+}
+
+# wait for every job, then return their logs in order, or refuse them all
+proc trecs::spice::finish {jobs} {
+    variable output
+    variable running
+    set running [llength $jobs]
+    foreach job $jobs {
+        set channel [dict get $job channel]
+        set output($channel) {}
+        fileevent $channel readable [list [namespace current]::collect $channel]
+    }
+    while {$running > 0} {
+        vwait [namespace current]::running
+    }
+
+    set logs {}
+    set problems {}
+    foreach job $jobs {
+        set channel [dict get $job channel]
+        set text $output($channel)
+        unset output($channel)
+        set status 0
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] eq "CHILDSTATUS"} {
+                set status [lindex $code 2]
+            } else {
+                set status "failed ($message)"
+            }
+        }
+        set log [open [dict get $job log] w]
+        puts -nonewline $log $text
+        close $log
+        if {[catch {check_log $text $status} message]} {
+            lappend problems "ngspice refused [dict get $job deck]:\n$message"
+        }
+        lappend logs $text
+    }
+    if {[llength $problems] > 0} {
+        error [join $problems \n]
+    }
+    return $logs
+}
+
+proc trecs::spice::collect {channel} {
+    variable output
+    variable running
+    append output($channel) [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        incr running -1
+    }
+}
+
+proc trecs::spice::run {deck} {
+    return [lindex [finish [list [start $deck]]] 0]
+}
+
+proc trecs::spice::check_log {text {status 0}} {
+    variable refusals
+    variable compatibility
+    set found {}
+    foreach line [split $text \n] {
+        foreach pattern $refusals {
+            if {[regexp -nocase $pattern $line]} {
+                lappend found [string trim $line]
+                break
+            }
+        }
+    }
+    set problems {}
+    if {$status ne "0"} {
+        lappend problems "ngspice exit status $status"
+    }
+
+    # the first lines name the fault, and a long run of one message is cut
+    if {[llength $found] > 10} {
+        set more [expr {[llength $found] - 10}]
+        set found [lrange $found 0 9]
+        lappend found "and $more more lines"
+    }
+    lappend problems {*}$found
+    if {[string first $compatibility $text] < 0} {
+        lappend problems "the log lacks \"$compatibility\", so ngspice ran without sign-off's compatibility mode"
+    }
+    if {[llength $problems] > 0} {
+        error [join $problems \n]
+    }
+}
+
+proc trecs::spice::measures {text names} {
+    variable number
+    set values [dict create]
+    set failed {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.meas\S*\s+\S+\s+(\S+)\s.*\mfailed} $line -> name]} {
+            lappend failed [string tolower $name]
+        } elseif {[regexp -nocase {^\s*error:\s+measure\s+(\S+)} $line -> name]} {
+            lappend failed [string tolower $name]
+        } elseif {[regexp {^\s*([^\s=]+)\s*=\s*(\S*)} $line -> name value]} {
+            dict lappend values [string tolower $name] $value
+        }
+    }
+
+    set result [dict create]
+    set problems {}
+    foreach name $names {
+        set key [string tolower $name]
+        if {$key in $failed} {
+            lappend problems "measure $name failed"
+            continue
+        }
+        if {![dict exists $values $key]} {
+            lappend problems "measure $name is missing"
+            continue
+        }
+        set printed [lsort -unique [dict get $values $key]]
+        if {[llength $printed] > 1} {
+            lappend problems "measure $name is printed with different values: [join $printed {, }]"
+            continue
+        }
+        set value [lindex $printed 0]
+        if {[string equal -nocase $value failed]} {
+            lappend problems "measure $name failed"
+        } elseif {![regexp $number $value]} {
+            lappend problems "measure $name is not a number: '$value'"
+        } else {
+            dict set result $name [expr {double($value)}]
+        }
+    }
+    if {[llength $problems] > 0} {
+        error [join $problems \n]
+    }
+    return $result
+}
+
+proc trecs::spice::results {text names} {
+    check_log $text
+    return [measures $text $names]
+}
