@@ -35,18 +35,22 @@ proc trecs::paint::cut {layer x y} {
 
 proc trecs::paint::mcon {x y} {
     cut mcon $x $y
-    rect li [expr {$x}] [expr {$y}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect metal1 [expr {$x - 0.03}] [expr {$y - 0.06}] [expr {$x + 0.2}] [expr {$y + 0.23}]
+    rect li $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect metal1 [expr {$x - 0.06}] [expr {$y - 0.03}] [expr {$x + 0.23}] [expr {$y + 0.2}]
 }
 
-# A column of diffusion contacts from y1 to y2, at a pitch of 0.34 um, under one li1 strip.
-proc trecs::paint::diffusion_contacts {type x y1 y2} {
+# A column of diffusion contacts from y1 to y2, at a pitch of 0.34 um, under one li1 strip,
+# centred in the range or packed to its low or high end.
+proc trecs::paint::diffusion_contacts {type x y1 y2 {align center}} {
     set count [expr {int(floor(($y2 - $y1 - 0.17) / 0.34 + 1e-6)) + 1}]
     if {$count < 1} {
         error "no room for a contact between $y1 and $y2"
     }
     set span [expr {($count - 1) * 0.34 + 0.17}]
-    set start [expr {round(($y1 + ($y2 - $y1 - $span) / 2.0) * 200) / 200.0}]
+    set start [dict get [dict create \
+        center [expr {round(($y1 + ($y2 - $y1 - $span) / 2.0) * 200) / 200.0}] \
+        low $y1 \
+        high [expr {$y2 - $span}]] $align]
     for {set i 0} {$i < $count} {incr i} {
         cut $type $x [expr {$start + $i * 0.34}]
     }

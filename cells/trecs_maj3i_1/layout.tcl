@@ -1,0 +1,82 @@
+set width [frame 7]
+set wn [trecs::width trecs_maj3i_1 nfet]
+set wp [trecs::width trecs_maj3i_1 pfet]
+set ntop [expr {0.235 + $wn}]
+set pbottom [expr {2.485 - $wp}]
+
+# One diffusion strip per type, gates in the order C B A A B:
+#   nfet  [nx] C [Y] B [ng] A [VGND] A [nx] B [VGND]
+#   pfet  [px] C [Y] B [pg] A [VPWR] A [px] B [VPWR]
+# The two A gates share a poly bar, and the B gates are joined on metal1.
+set gates {0.63 1.31 1.73 2.16 2.59}
+set contacts {0.33 0.885 1.86 2.29 2.72}
+
+# diffusion and gates
+rect ndiff 0.27 0.235 2.95 $ntop
+rect pdiff 0.27 $pbottom 2.95 2.485
+foreach x $gates {
+    set left [expr {$x - 0.075}]
+    set right [expr {$x + 0.075}]
+    rect poly $left 0.105 $right 2.615
+    rect nfet $left 0.235 $right $ntop
+    rect pfethvt $left $pbottom $right 2.485
+}
+
+# nfet contacts, the supply columns reaching the rail
+lassign $contacts nx1 y vgnd nx2 vgnd2
+foreach x [list $vgnd $vgnd2] {
+    diffusion_contacts ndc $x 0.275 [expr {$ntop - 0.04}]
+    rect li $x 0 [expr {$x + 0.17}] 0.3
+}
+foreach x [list $nx1 $y $nx2] {
+    diffusion_contacts ndc $x 0.335 [expr {$ntop - 0.04}] low
+}
+
+# pfet contacts
+foreach x [list $vgnd $vgnd2] {
+    diffusion_contacts pdc $x [expr {$pbottom + 0.04}] 2.445
+    rect li $x 2.4 [expr {$x + 0.17}] 2.72
+}
+foreach x [list $nx1 $y $nx2] {
+    diffusion_contacts pdc $x [expr {$pbottom + 0.04}] 2.385 high
+}
+
+# inner nodes strapped on metal1 over each strip
+mcon $nx1 0.41
+mcon $nx2 0.41
+rect metal1 [expr {$nx1 - 0.03}] 0.38 [expr {$nx2 + 0.2}] 0.61
+mcon $nx1 2.14
+mcon $nx2 2.14
+rect metal1 [expr {$nx1 - 0.03}] 2.11 [expr {$nx2 + 0.2}] 2.34
+
+# gate contacts in one row between the strips
+set row [expr {max($ntop + 0.205, 0.86)}]
+# The cut band stops 0.3 um short of each side, since kit neighbours hold theirs at other heights.
+hint NPC 0.3 [expr {$row - 0.1}] [expr {$width - 0.3}] [expr {$row + 0.27}]
+lassign $gates gc gb1 ga1 ga2 gb2
+foreach x [list $gc $gb1 $gb2] {
+    poly_contact [expr {$x - 0.085}] $row y
+}
+poly_contact 1.86 $row y
+rect poly [expr {$ga1 - 0.075}] [expr {$row - 0.08}] [expr {$ga2 + 0.075}] [expr {$row + 0.25}]
+
+# B gates joined above the row
+set bus [expr {$row + 0.37}]
+foreach x [list $gb1 $gb2] {
+    set left [expr {$x - 0.085}]
+    rect li $left [expr {$row - 0.08}] [expr {$left + 0.17}] [expr {$bus + 0.17}]
+    mcon $left $bus
+}
+rect metal1 [expr {$gb1 - 0.145}] [expr {$bus - 0.03}] [expr {$gb2 + 0.145}] [expr {$bus + 0.2}]
+
+# output column
+rect li $y 0.3 [expr {$y + 0.17}] 2.4
+
+# pins
+set low [expr {$row - 0.08}]
+set high [expr {$row + 0.25}]
+rect li 0.34 $low 0.715 $high
+pin C input 0.34 $low 0.715 $high
+pin B input [expr {$gb1 - 0.085}] $low [expr {$gb1 + 0.085}] $high
+pin A input 1.86 $low 2.03 $high
+pin Y output $y 1.2 [expr {$y + 0.17}] 1.5
