@@ -19,12 +19,12 @@ build/gds/%.gds: cells/%/layout.tcl $(PAINT)
 
 lef: build/lef/trecs.lef
 
-build/lef/trecs.lef: $(CELLS:%=build/gds/%.gds) tcl/trecs/lef.tcl
+build/lef/trecs.lef: $(CELLS:%=build/gds/%.gds) tcl/write_lef.tcl tcl/trecs/lef.tcl cells/library.tcl
 	tclsh tcl/write_lef.tcl build/lef/trecs.lef $(CELLS:%=build/lef/cells/%.lef)
 
 verilog: build/verilog/trecs.v
 
-build/verilog/trecs.v: cells/library.tcl tcl/trecs/verilog.tcl
+build/verilog/trecs.v: cells/library.tcl tcl/write_verilog.tcl tcl/trecs/verilog.tcl
 	tclsh tcl/write_verilog.tcl build/verilog/trecs.v
 
 extract: cells
@@ -42,8 +42,8 @@ signoff: all
 	signoff run signoff/trecs.toml
 
 test: all
-	signoff run signoff/trecs.toml
 	tclsh tests/all.tcl
+	signoff run signoff/trecs.toml
 
 clean:
 	rm -rf build

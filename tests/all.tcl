@@ -62,7 +62,7 @@ set wrapper {
         foreach count $counts {
             set before($count) $::tcltest::numTests($count)
         }
-        set code [catch {uplevel 1 [list ::tcltest::RunnerTest $name {*}$args]} result options]
+        catch {uplevel 1 [list ::tcltest::RunnerTest $name {*}$args]} result options
         set status error
         foreach count $counts {
             if {$::tcltest::numTests($count) > $before($count)} {
@@ -130,8 +130,8 @@ if {[llength $paths] == 0} {
 }
 
 set passed 0
-set failed 0
 set listed {}
+set notes {}
 set seen {}
 foreach path $paths {
     lassign [run_file $path] results problem
@@ -148,6 +148,7 @@ foreach path $paths {
                 lappend failures "$name passes but is listed in $misses_path: cut it from the list"
             } else {
                 lappend listed $name
+                lappend notes "listed miss $name ($path): [dict get $misses $name]"
             }
         } elseif {$status eq "passed"} {
             incr passed
@@ -167,8 +168,11 @@ foreach name [dict keys $misses] {
 # summary
 
 set failed [llength $failures]
-if {$failed} {
+if {$failed || [llength $notes]} {
     puts ""
+}
+foreach note $notes {
+    puts $note
 }
 foreach failure $failures {
     puts "FAILED $failure"
