@@ -1,0 +1,125 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work, and the project keeps this table of what each finding asked for and what now covers it. A second reading of the plan raised four more cases, which follow the first table. Severity is high where the finding would stop a check or the study from ever passing, medium where it would give a wrong figure, and low where it costs time only.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The flow's port buffers and repairs add cells to a routed block, so the block no longer matches the schematic written from its Verilog and LVS fails.
+     - high
+     - Ports unbuffered, repairs skipped, TRECS instances dont_touch, a loose SDC.
+     - Not built yet. The mirror block of step 3 adds a test that compares the final netlist's instances with the structural Verilog.
+   * - O2
+     - No routed block uses the flip-flop once it lands, so the routed check can never pass.
+     - high
+     - trecs_cnt4_rivals becomes the routed block with the flip-flop.
+     - Not built yet. Step 7 of the plan.
+   * - O3
+     - The reference chain of kit cells only is refused as a binding bench.
+     - high
+     - Every chain, the reference too, is driven by trecs_inv_1.
+     - The carry sizing sweep already drives both chains with trecs_inv_1 (reports/sizing.md). The signed-off chain benches come in step 3.
+   * - O4
+     - Magic's LEF of a row cell without properties has CLASS BLOCK, no SITE and an outline grown by the rails.
+     - high
+     - tcl/magic_cell.tcl paints each cell through the frame procedure of tcl/trecs/paint.tcl, which sets FIXED_BBOX, LEFclass CORE, LEFsite unithd and LEFsymmetry X Y.
+     - Sign-off's lef check on lef/trecs.lef, which passes for trecs_inv_1 and trecs_maj3i_1 in the CI run.
+   * - O5
+     - The platform's PDN names the supplies VDD and VSS, so block LVS and benches fail on port names.
+     - high
+     - The blocks use the project's own PDN script with VPWR and VGND.
+     - Not built yet. Step 3 of the plan.
+   * - L1
+     - Cells landed without Verilog fail sign-off's logic check.
+     - high
+     - Function-only Verilog written from the cell table by tcl/write_verilog.tcl, and merged LEF.
+     - Sign-off's logic check at tt and ss passes for both cells in the CI run. tests/verilog.test simulates every cell's model against its function.
+   * - L2
+     - Without a compatibility mode ngspice picks another bin for a device drawn on a bin edge than sign-off does.
+     - medium
+     - spice/.spiceinit holds sign-off's sky130 lines and every project run reads it through SPICE_USERINIT_DIR.
+     - tests/spice.test refuses a log without the compatibility line and runs a real deck through the driver. The device model study of step 2 records the bins.
+   * - L3
+     - The planted unit suffix in an extracted netlist is erased by the rebuild and never read by sign-off's checks.
+     - medium
+     - The fault is a patch to the deck writer.
+     - Not built yet. Step 2 of the plan.
+   * - L4
+     - A ladder fault drawn in the layout only is caught by LVS, for the wrong reason.
+     - medium
+     - Each ladder fault patches layout and schematic together.
+     - Not built yet. Step 2 of the plan.
+   * - L5
+     - As O2, found on its own.
+     - high
+     - As O2.
+     - As O2.
+   * - B1
+     - The 2-core CI estimate left out steps and came to over 60 minutes.
+     - medium
+     - Four flows, one bins deck per model set and corner, an apt-get step, and step times printed by CI.
+     - .ci/run prints the time of each step. The measured times are in the closing note of each issue.
+   * - B2
+     - Characterisation with a fixed 2 ps step would take 28 minutes on 2 cores.
+     - low
+     - Adaptive steps, a stop time from slew and load, one process per cell, corner and related pin.
+     - Not built yet. Step 2 of the plan.
+   * - B3
+     - The energy estimate compared against C V squared instead of half of it, and summed only the wiring capacitance.
+     - medium
+     - Half of the switched capacitance times VDD squared, with gate, junction, wiring and load capacitance.
+     - Not built yet. Step 3 of the plan, with the chain benches.
+   * - B4
+     - Minimum-width rivals miss the delay goal against the extracted maj3_1 chain.
+     - high
+     - A sizing sweep against the extracted reference sets the widths before layout.
+     - The sweep of make sizing, whose table and chosen widths are in reports/sizing.md. Its selection is tested in tests/sizing.test.
+   * - B5
+     - A window cut only in the quiet tail never moves energy_check_pct past 1%, so the energy window fault is never caught.
+     - medium
+     - The planted window ends at the 50% point of the falling input edge.
+     - Not built yet. Step 3 of the plan, with the chain benches.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The block bench toggles only the carry in, so the half adders and the operand, select and propagate inverters never switch, and the rivals are ranked without the logic that differs between them.
+     - high
+     - The block benches also switch the operands over a full count and measure delay from the operands.
+     - Not built yet. The rows of the three block benches in signoff/pending carry the rule.
+   * - 2
+     - Each rival sized only to pass the delay goal lets the ranking follow where each sweep stopped, not the topology.
+     - high
+     - Every rival is sized by one rule, least energy at one stated chain delay with the same loads, given in reports/sizing.md.
+     - The mirror sweep of make sizing applies the rule. The rows of the gp and tg cells carry it, and the chain bench row of the mirror asks that the extracted delay be shown within the target.
+   * - 3
+     - One placement per rival cannot tell the topology apart from the luck of one placement, since the wiring can outweigh the carry cells.
+     - medium
+     - A study target outside CI routes each rival with several fixed placement settings and reports mean and spread.
+     - Not built yet. The row of the study tables in signoff/pending carries the rule.
+   * - 4
+     - With an ideal source on CI, the charge that the tg rival draws through its first transmission gate is not counted, and that stage is too fast.
+     - medium
+     - Every block input is driven through trecs_inv_1 on the measured supply, as in the chain benches.
+     - Not built yet. The rows of the three block benches in signoff/pending carry the rule.

@@ -1,0 +1,49 @@
+# TRECS
+
+TRECS is a standard-cell library for the SKY130 process, drawn to answer one question: which carry topology costs the least energy per operation at 1.8 V once it is laid out and extracted. Three rival carry chains are drawn as cells and measured beside a chain of the PDK's `sky130_fd_sc_hd__maj3_1`. The cells share the unithd site and rails of `sky130_fd_sc_hd`, so they abut the PDK's own cells in one row.
+
+## Cells
+
+| cell | function | sites | devices |
+|---|---|---|---|
+| trecs_inv_1 | Y = !A | 3 | nfet 0.65 um, pfet 1.0 um |
+| trecs_maj3i_1 | Y = !((A & B) \| (A & C) \| (B & C)) | 7 | mirror majority, 10 devices |
+
+The cell table in `cells/library.tcl` holds each cell's sites, pins, function and device widths. Each cell has a Magic script, `cells/CELL/layout.tcl`, that paints and labels it, and a schematic, `cells/CELL/CELL.spice`, written apart from the layout. The widths of `trecs_maj3i_1` come from the carry sizing sweep in `reports/sizing.md`. The doc folder holds the reference manual.
+
+## Views
+
+| view | file | written by |
+|---|---|---|
+| LEF | lef/trecs.lef | Magic's `lef write`, merged by tcl/write_lef.tcl |
+| Verilog | verilog/trecs.v | tcl/write_verilog.tcl, from the cell table |
+
+Both views are generated. `make views` copies the freshly built ones over the committed ones, and sign-off fails when the two differ. The Verilog models are function only until the Liberty views exist.
+
+## Tools
+
+The build needs Magic, ngspice, Netgen, KLayout, Icarus Verilog, tclsh 8.6 with tcllib, GNU make and the PDK under `PDK_ROOT` (sky130A). It also needs `signoff`, the sign-off command of this workplace, which judges the library against the specification in `signoff/trecs.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, each of which names what is still missing.
+
+Every ngspice run of the project reads `spice/.spiceinit` through `SPICE_USERINIT_DIR`, which the Makefile sets. It selects the same compatibility mode as sign-off, on which the choice of model bin depends.
+
+## Use
+
+Build every cell and view from source:
+
+    make all
+
+Run the tests and sign-off:
+
+    make test
+
+| make target | writes |
+|---|---|
+| cells | build/gds/CELL.gds, build/mag/CELL.mag and build/lef/cells/CELL.lef, one Magic process per cell |
+| lef | build/lef/trecs.lef |
+| verilog | build/verilog/trecs.v |
+| extract | build/extracted/CELL.spice, by `signoff extract` |
+| sizing | reports/sizing.md, the carry sizing sweep |
+| views | the committed LEF and Verilog, from build/ |
+| test | the tcltest suites, then `signoff run signoff/trecs.toml` |
+
+`.ci/run` installs what it uses, runs both commands with an empty home folder, and prints each step's time and the pending list.
