@@ -15,5 +15,5 @@ trecs::cell trecs_maj3i_1 {
     inputs   {A B C}
     outputs  {Y}
     function {Y {!((A&B)|(A&C)|(B&C))}}
-    widths   {nfet 0.42 pfet 0.84}
+    widths   {nfet 0.42 pfet 0.42}
 }

@@ -8,7 +8,7 @@ namespace eval trecs::sizing {
         ss {process ss vdd 1.60 temp 100}
     }
 
-    # device groups of trecs_maj3i_1, carry path apart from the generate stacks
+    # device groups
     variable groups {
         MNA n_carry MNB n_carry MNC n_carry MNG n_rest MNH n_rest
         MPA p_carry MPB p_carry MPC p_carry MPG p_rest MPH p_rest
@@ -18,14 +18,21 @@ namespace eval trecs::sizing {
         p_carry sky130_fd_pr__pfet_01v8_hvt p_rest sky130_fd_pr__pfet_01v8_hvt
     }
 
-    # widths in um: the row cell's limits and the continuous set's bin edges
+    # widths in um
     variable limits {n {0.42 0.65} p {0.42 1.0}}
     variable edges {0.42 0.55 1.0}
     variable near 0.02
-    variable nfet_widths {0.42 0.52 0.65}
-    variable pfet_widths {0.42 0.84}
+    variable nfet_widths {0.42 0.48 0.58 0.65}
+    variable pfet_widths {0.42 0.52 0.64 0.84 1.0}
 
-    # bench timing in ns: first input edge, half period, energy window start
+    # Side inputs A and B of each stage follow the incrementing operation
+    # (A = 1111, B = 0000). The mirror block inverts the operands of odd bits.
+    variable sides {
+        sky130_fd_sc_hd__maj3_1 {{1 0} {1 0} {1 0} {1 0}}
+        trecs_maj3i_1 {{1 0} {0 1} {1 0} {0 1}}
+    }
+
+    # bench timing in ns
     variable edge 0.2
     variable half 4.0
     variable window 0.1
@@ -33,7 +40,7 @@ namespace eval trecs::sizing {
     variable load_ff 2
     variable stages 4
 
-    # selection and goals, as shares of the reference chain
+    # shares of the reference chain
     variable delay_limit 0.45
     variable delay_goal 0.5
     variable energy_goal 0.6
@@ -157,8 +164,8 @@ proc trecs::sizing::sized_cell {text name point} {
     return [join $lines \n]
 }
 
-# one chain with its own supply, driver, loads and charge integrator
-proc trecs::sizing::chain {index cell vdd} {
+# one chain, own supply
+proc trecs::sizing::chain {index cell sides vdd} {
     variable driver
     variable stages
     variable load_ff
@@ -166,9 +173,10 @@ proc trecs::sizing::chain {index cell vdd} {
     variable half
     variable window
     set k $index
-    set stop [expr {$edge + 2 * $half}]
-    set high [expr {$edge + $half}]
-    set mid [expr {$vdd / 2.0}]
+    set start [ns $window]
+    set stop [ns [expr {$edge + 2 * $half}]]
+    set high [ns [expr {$edge + $half}]]
+    set mid [format %.6g [expr {$vdd / 2.0}]]
     set lines [list "* chain $k, $cell"]
     lappend lines "Vs$k s$k 0 $vdd"
     lappend lines "Fq$k q$k 0 Vs$k 1"
@@ -180,27 +188,31 @@ proc trecs::sizing::chain {index cell vdd} {
     # tolerance swamps the tens of millivolts that the window adds.
     lappend lines ".ic v(q$k)=0"
     lappend lines "Xd$k in 0 0 s$k s$k c0_$k $driver"
+    if {[llength $sides] != $stages} {
+        error "chain $k has side inputs for [llength $sides] stages, not $stages"
+    }
     for {set stage 1} {$stage <= $stages} {incr stage} {
         set previous [expr {$stage - 1}]
-
-        # side inputs, A high and B low on odd stages, the other way on even
-        if {$stage % 2} {
-            set sides "s$k 0"
-        } else {
-            set sides "0 s$k"
+        set nets {}
+        foreach level [lindex $sides $stage-1] {
+            lappend nets [expr {$level ? "s$k" : 0}]
         }
-        lappend lines "X${stage}_$k $sides c${previous}_$k 0 0 s$k s$k c${stage}_$k $cell"
+        lappend lines "X${stage}_$k $nets c${previous}_$k 0 0 s$k s$k c${stage}_$k $cell"
         lappend lines "C${stage}_$k c${stage}_$k 0 ${load_ff}f"
     }
     set last c${stages}_$k
-    lappend lines ".meas tran fall$k trig v(c0_$k) val=$mid fall=1 targ v($last) val=$mid fall=1 td=${edge}n"
-    lappend lines ".meas tran rise$k trig v(c0_$k) val=$mid rise=1 targ v($last) val=$mid rise=1 td=${high}n"
-    lappend lines ".meas tran charge$k integ i(Vs$k) from=${window}n to=${stop}n"
-    lappend lines ".meas tran first$k find v(q$k) at=${window}n"
-    lappend lines ".meas tran last$k find v(q$k) at=${stop}n"
-    lappend lines ".meas tran low$k find v($last) at=${high}n"
-    lappend lines ".meas tran high$k find v($last) at=${stop}n"
+    lappend lines ".meas tran fall$k trig v(c0_$k) val=$mid fall=1 targ v($last) val=$mid fall=1 td=[ns $edge]"
+    lappend lines ".meas tran rise$k trig v(c0_$k) val=$mid rise=1 targ v($last) val=$mid rise=1 td=$high"
+    lappend lines ".meas tran charge$k integ i(Vs$k) from=$start to=$stop"
+    lappend lines ".meas tran first$k find v(q$k) at=$start"
+    lappend lines ".meas tran last$k find v(q$k) at=$stop"
+    lappend lines ".meas tran low$k find v($last) at=$high"
+    lappend lines ".meas tran high$k find v($last) at=$stop"
     return [join $lines \n]
+}
+
+proc trecs::sizing::ns {value} {
+    return [format %.6gn $value]
 }
 
 proc trecs::sizing::measure_names {index} {
@@ -217,24 +229,28 @@ proc trecs::sizing::deck {corner cells chains} {
     variable half
     variable ramp
     set vdd [dict get $corners $corner vdd]
-    set rise [expr {$edge + $ramp}]
-    set high [expr {$edge + $half}]
-    set fall [expr {$high + $ramp}]
-    set stop [expr {$edge + 2 * $half}]
+    set rise [ns [expr {$edge + $ramp}]]
+    set high [ns [expr {$edge + $half}]]
+    set fall [ns [expr {$edge + $half + $ramp}]]
+    set stop [ns [expr {$edge + 2 * $half}]]
 
     set lines [list "* carry sizing chains, corner $corner"]
     lappend lines [trecs::spice::models [dict get $corners $corner process]]
     lappend lines ".temp [dict get $corners $corner temp]"
     lappend lines {*}$cells
-    lappend lines "Vin in 0 pwl(0 0 ${edge}n 0 ${rise}n $vdd ${high}n $vdd ${fall}n 0)"
+    lappend lines "Vin in 0 pwl(0 0 [ns $edge] 0 $rise $vdd $high $vdd $fall 0)"
     set index 0
-    foreach cell $chains {
-        lappend lines [chain [incr index] $cell $vdd]
+    foreach {cell sides} $chains {
+        lappend lines [chain [incr index] $cell $sides $vdd]
     }
 
-    # The step ceiling keeps the quiet halves coarse, and the edges are set by
-    # the truncation error control at ngspice's default tolerances.
-    lappend lines ".tran 10p ${stop}n 0 50p"
+    # ngspice's default chgtol of 1e-14 C exceeds the charge of every node
+    # here (2 fF at 1.8 V holds 3.6 fC), so its truncation error control never
+    # acts, the steps ride the ceiling and the two energy measures part by up
+    # to 1%. With these two the measures agree within 0.2%, and delays lie
+    # within 0.5 ps and energies within 0.3% of a run with 1 ps steps.
+    lappend lines ".options chgtol=1e-16 trtol=1"
+    lappend lines ".tran 10p $stop 0 50p"
     lappend lines .end
     return "[join $lines \n]\n"
 }
@@ -259,7 +275,6 @@ proc trecs::sizing::figures {values index vdd} {
         energy_check_pct [expr {abs($integral - $integrator) / $integral * 100}]]
 }
 
-# rows: name -> corner -> figures; the reference row is apart
 proc trecs::sizing::ratios {row reference} {
     set result [dict create]
     foreach corner [dict keys $reference] {
@@ -268,6 +283,14 @@ proc trecs::sizing::ratios {row reference} {
         dict set result $corner [dict create delay $delay energy $energy edp [expr {$delay * $energy}]]
     }
     return $result
+}
+
+proc trecs::sizing::worst_delay {row reference} {
+    set worst 0
+    dict for {corner ratio} [ratios $row $reference] {
+        set worst [expr {max($worst, [dict get $ratio delay])}]
+    }
+    return $worst
 }
 
 proc trecs::sizing::check_energy {rows} {
@@ -294,11 +317,7 @@ proc trecs::sizing::select {rows reference} {
     set candidates {}
     set best {}
     dict for {name row} $rows {
-        set ratios [ratios $row $reference]
-        set worst 0
-        dict for {corner ratio} $ratios {
-            set worst [expr {max($worst, [dict get $ratio delay])}]
-        }
+        set worst [worst_delay $row $reference]
         if {$best eq {} || $worst < $best} {
             set best $worst
         }
@@ -310,7 +329,7 @@ proc trecs::sizing::select {rows reference} {
         if {$best eq {}} {
             error "no point to choose from"
         }
-        error "no point has a delay of at most $delay_limit of the reference at every corner; the best reaches [format %.3f $best]"
+        error "no point has a delay of at most $delay_limit of the reference at every corner. The best reaches [format %.3f $best]."
     }
     set chosen [lindex $candidates 0]
     foreach candidate [lrange $candidates 1 end] {
@@ -324,6 +343,7 @@ proc trecs::sizing::select {rows reference} {
 
 proc trecs::sizing::simulate {folder schematics extracted points} {
     variable corners
+    variable sides
     variable cell
     variable driver
     variable reference
@@ -331,20 +351,20 @@ proc trecs::sizing::simulate {folder schematics extracted points} {
     set cells [list [trecs::spice::schematic [dict get $schematics $driver]]]
     lappend cells ".include [file normalize $extracted]"
     set base [trecs::spice::schematic [dict get $schematics $cell]]
-    set chains [list $reference]
+    set chains [list $reference [dict get $sides $reference]]
     foreach point $points {
         check_widths $point
         set name ${cell}_[dict get $point name]
         lappend cells [sized_cell $base $name $point]
-        lappend chains $name
+        lappend chains $name [dict get $sides $cell]
     }
 
     set names {}
-    for {set index 1} {$index <= [llength $chains]} {incr index} {
+    for {set index 1} {$index <= [llength $chains] / 2} {incr index} {
         lappend names {*}[measure_names $index]
     }
 
-    # one process per corner, run side by side
+    # corners side by side
     set jobs {}
     foreach corner [dict keys $corners] {
         set deck [trecs::spice::write_deck [file join $folder $corner] chains.spice [deck $corner $cells $chains]]
@@ -357,7 +377,7 @@ proc trecs::sizing::simulate {folder schematics extracted points} {
         set values [trecs::spice::results $log $names]
         set vdd [dict get $corners $corner vdd]
         set index 0
-        foreach chain $chains {
+        foreach {chain pattern} $chains {
             set key [expr {$chain eq $reference ? "reference" : [string range $chain [string length ${cell}_] end]}]
             dict set rows $key $corner [figures $values [incr index] $vdd]
         }
@@ -386,15 +406,18 @@ proc trecs::sizing::report {rows points chosen} {
     variable window
     variable ramp
     variable load_ff
+    variable settle_share
 
     set base [dict get $rows reference]
     set lines {}
-    lappend lines "<!-- Generated by char/sizing.tcl. Do not edit; run make sizing. -->"
+    lappend lines "<!-- Generated by char/sizing.tcl (make sizing). Do not edit. -->"
     lappend lines "# Carry sizing of $cell" ""
     lappend lines "`make sizing` wrote this report. It sets the device widths of $cell before the cell is drawn, from four-stage chains of its schematic beside a chain of four extracted $reference cells."
     lappend lines ""
     lappend lines "## Bench" ""
-    lappend lines "Each chain holds four carry cells with every bit propagating. The side inputs are static, A high and B low on the first and third stage and the other way on the second and fourth, so only the carry nodes switch. Each carry node has ${load_ff} fF to ground. The carry in is driven by the trecs_inv_1 schematic from a ramp of [expr {round($ramp * 1000)}] ps, and the driver shares the chain's measured supply. The input rises at $edge ns and falls $half ns later, and the energy window runs from $window ns to $half ns after the fall. Every chain of a corner sits in one deck with its own supply, and the models are the continuous set at tt (1.80 V, 25 C) and ss (1.60 V, 100 C)."
+    lappend lines "Each chain holds four carry cells with every bit propagating. The side inputs are static and follow the incrementing operation (A = 1111, B = 0000), so only the carry nodes switch. Every stage of the reference has A high and B low. The $cell chain has A high and B low on the first and third stage and the other way on the second and fourth, because the mirror block inverts the operands of odd bits. Each carry node has ${load_ff} fF to ground. The carry in is driven by the trecs_inv_1 schematic from a ramp of [expr {round($ramp * 1000)}] ps, and the driver shares the chain's measured supply."
+    lappend lines ""
+    lappend lines "The input rises at $edge ns and falls $half ns later, and the energy window runs from $window ns to $half ns after the fall. Every chain of a corner sits in one deck with its own supply. The models are the continuous set at tt (1.80 V, 25 C) and ss (1.60 V, 100 C). Transients take adaptive steps of at most 50 ps with chgtol = 1e-16 and trtol = 1, because at ngspice's default chgtol the step control never acts on nodes this small."
     lappend lines ""
     lappend lines "| figure | definition |"
     lappend lines "|---|---|"
@@ -402,7 +425,9 @@ proc trecs::sizing::report {rows points chosen} {
     lappend lines "| energy_fj | supply energy over the window, divided by 8 (two edges, four stages) |"
     lappend lines "| energy_check_pct | difference of the integrated supply current and the charge copied onto 1 pF, as a share of the first, at the worse corner |"
     lappend lines ""
-    lappend lines "The sweep fails when energy_check_pct is not under $check_limit% at every point and corner, or when a chain has not settled within 2% of a rail before each edge ends its half period."
+    lappend lines "The sweep fails when energy_check_pct is not under $check_limit% at any point and corner, or when the fourth carry of a chain lies more than [expr {round($settle_share * 100)}]% of the supply from its rail at the end of either half period."
+    lappend lines ""
+    lappend lines "Each point sets four widths, one for each group of devices."
     lappend lines ""
     lappend lines "| group | devices |"
     lappend lines "|---|---|"
@@ -460,8 +485,14 @@ proc trecs::sizing::report {rows points chosen} {
     set point [lsearch -inline -index 1 $points $chosen]
     set row [dict get $rows $chosen]
     set ratio [ratios $row $base]
+    set within 0
+    foreach candidate $points {
+        if {[worst_delay [dict get $rows [dict get $candidate name]] $base] <= $delay_limit} {
+            incr within
+        }
+    }
     lappend lines "## Choice" ""
-    lappend lines "Point $chosen is chosen."
+    lappend lines "$within of the [llength $points] points meet the delay limit at both corners, and point $chosen is chosen."
     lappend lines ""
     lappend lines "| group | width um | edge |"
     lappend lines "|---|---|---|"
@@ -497,9 +528,10 @@ proc trecs::sizing::sweep {output} {
     variable driver
     variable reference
     set root $::trecs::root
+    file delete $output
     set extracted [file join $root build extracted $reference.spice]
     if {![file readable $extracted]} {
-        error "no extracted netlist at $extracted; run signoff extract signoff/trecs.toml $reference"
+        error "no extracted netlist at $extracted, so run signoff extract signoff/trecs.toml $reference"
     }
     set schematics [dict create]
     foreach name [list $cell $driver] {

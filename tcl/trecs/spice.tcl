@@ -2,7 +2,7 @@ namespace eval trecs::spice {
     variable compatibility "Compatibility modes selected: hs a"
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    # lines that void a run, matched without regard to case
+    # refusing lines, in any case
     variable refusals {
         {^\s*error\M}
         {\merror:}
@@ -55,7 +55,7 @@ proc trecs::spice::write_deck {folder name text} {
     return $path
 }
 
-# start one ngspice process in the deck's folder, and return its job
+# one process per deck, in its folder
 proc trecs::spice::start {deck} {
     if {[auto_execok ngspice] eq {}} {
         error "ngspice is not on the PATH"
@@ -85,7 +85,7 @@ proc trecs::spice::start {deck} {
     return [dict create deck $deck log $log channel $channel]
 }
 
-# wait for every job, then return their logs in order, or refuse them all
+# all jobs, logs in order
 proc trecs::spice::finish {jobs} {
     variable output
     variable running
@@ -160,7 +160,7 @@ proc trecs::spice::check_log {text {status 0}} {
         lappend problems "ngspice exit status $status"
     }
 
-    # the first lines name the fault, and a long run of one message is cut
+    # ten lines at most
     if {[llength $found] > 10} {
         set more [expr {[llength $found] - 10}]
         set found [lrange $found 0 9]

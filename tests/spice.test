@@ -1,0 +1,122 @@
+package require tcltest 2.5
+
+namespace eval ::trecs::test::spice {
+    namespace import ::tcltest::*
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable cases [file join $root tests cases spice]
+    variable runs [file join $root build tests spice]
+    variable names {fall rise charge}
+    lappend ::auto_path [file join $root tcl]
+    package require trecs
+
+    proc log {name} {
+        variable cases
+        set channel [open [file join $cases $name] r]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    proc inverter_deck {folder width} {
+        variable root
+        set cell [trecs::spice::schematic [file join $root cells trecs_inv_1 trecs_inv_1.spice]]
+        if {[regsub {(XMN\s.*\mw=)\S+} $cell "\\1$width" cell] != 1} {
+            error "the inverter schematic has no nfet width to replace"
+        }
+        set lines [list "* inverter" [trecs::spice::models tt] ".temp 25" $cell]
+        lappend lines "Vdd vdd 0 1.8"
+        lappend lines "Vin a 0 pwl(0 0 100p 0 200p 1.8 600p 1.8 700p 0)"
+        lappend lines "X1 a 0 0 vdd vdd y trecs_inv_1"
+        lappend lines "C1 y 0 2f"
+        lappend lines ".tran 1p 1n"
+        lappend lines ".meas tran fall trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1"
+        lappend lines ".meas tran rise trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1"
+        lappend lines .end
+        file delete -force $folder
+        return [trecs::spice::write_deck $folder inverter.spice "[join $lines \n]\n"]
+    }
+
+    # log reader
+    test spice-log-1 {every measure is read as a number} -body {
+        trecs::spice::results [log good.txt] $names
+    } -result {fall 2.964461e-11 rise 3.518204e-11 charge -1.02262e-14}
+
+    test spice-log-2 {a missing measure is an error} -body {
+        trecs::spice::results [log missing.txt] $names
+    } -returnCodes error -result {measure rise is missing}
+
+    test spice-log-3 {a failed measure is an error} -body {
+        trecs::spice::measures [log failed.txt] $names
+    } -returnCodes error -result {measure rise failed}
+
+    test spice-log-4 {a failed measure voids the run} -body {
+        trecs::spice::results [log failed.txt] $names
+    } -returnCodes error -result {Error: measure  rise  trig(TRIG) : out of interval}
+
+    test spice-log-5 {a measure printed as failed is an error} -body {
+        trecs::spice::results [log failed_value.txt] $names
+    } -returnCodes error -result {measure rise failed}
+
+    test spice-log-6 {a garbled value is an error} -body {
+        trecs::spice::results [log garbled.txt] $names
+    } -returnCodes error -result {measure rise is not a number: '3.5182.04e-11'}
+
+    test spice-log-7 {nan is not a number} -body {
+        trecs::spice::results [log nan.txt] $names
+    } -returnCodes error -result {measure rise is not a number: 'nan'}
+
+    test spice-log-8 {a measure printed twice with two values is an error} -body {
+        trecs::spice::results [log twice.txt] $names
+    } -returnCodes error -result {measure rise is printed with different values: 3.518204e-11, 3.600000e-11}
+
+    test spice-log-9 {an error line voids the run and is printed} -body {
+        trecs::spice::results [log timestep.txt] $names
+    } -returnCodes error -result {doAnalyses: TRAN:  Timestep too small; time = 1.5e-10, timestep = 1.25e-22: trouble with node "y"
+tran simulation(s) aborted}
+
+    test spice-log-10 {the modelname message is printed} -body {
+        trecs::spice::check_log [log modelname.txt]
+    } -returnCodes error -result {Error on line 770 or its substitute:
+could not find a valid modelname
+Error: incomplete or empty netlist}
+
+    test spice-log-11 {a log without the compatibility mode is refused} -body {
+        trecs::spice::results [log no_compatibility.txt] $names
+    } -returnCodes error -result {the log lacks "Compatibility modes selected: hs a", so ngspice ran without sign-off's compatibility mode}
+
+    test spice-log-12 {a failing exit status is refused on a clean log} -body {
+        trecs::spice::check_log [log good.txt] 1
+    } -returnCodes error -result {ngspice exit status 1}
+
+    test spice-log-13 {a model card row with no value is no error} -body {
+        trecs::spice::results [log op_dump.txt] $names
+    } -result {fall 2.964461e-11 rise 3.518204e-11 charge -1.02262e-14}
+
+    # schematic reader
+    test spice-schematic-1 {kit devices become X cards} -body {
+        variable root
+        set text [trecs::spice::schematic [file join $root cells trecs_inv_1 trecs_inv_1.spice]]
+        lsearch -all -inline -regexp [split $text \n] {^X}
+    } -result {{XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15} {XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15}}
+
+    # ngspice runs, one model load each
+    test spice-run-1 {an inverter at tt runs and is measured} -body {
+        variable runs
+        set deck [inverter_deck [file join $runs pass] 0.65]
+        set values [trecs::spice::results [trecs::spice::run $deck] {fall rise}]
+        dict for {name value} $values {
+            if {!($value > 5e-12 && $value < 100e-12)} {
+                error "$name is [expr {$value * 1e12}] ps"
+            }
+        }
+        dict keys $values
+    } -result {fall rise}
+
+    test spice-run-2 {a width with a unit suffix is refused with the modelname message} -body {
+        variable runs
+        trecs::spice::run [inverter_deck [file join $runs suffix] 0.42u]
+    } -returnCodes error -match glob -result {ngspice refused *inverter.spice:*could not find a valid modelname*}
+
+    cleanupTests
+}
+namespace delete ::trecs::test::spice
