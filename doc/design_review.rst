@@ -84,7 +84,7 @@ Findings of the first review
      - Minimum-width rivals miss the delay goal against the extracted maj3_1 chain.
      - high
      - A sizing sweep against the extracted reference sets the widths before layout.
-     - The sweep of make sizing, whose table and chosen widths are in reports/sizing.md. Its selection is tested in tests/sizing.test.
+     - The sweep of make sizing, whose table and chosen widths are in reports/sizing.md. Its selection is tested in tests/sizing.test. That run put the extracted maj3_1 chain at 1279 ps and 22.7 fJ at tt and 2255 ps and 18.1 fJ at ss, near the finding's figures, but the minimum-width mirror schematic reached 0.41 of the reference delay at tt and 0.42 at ss, inside the goal, where the finding reports a miss. The side inputs move the reference by up to a fifth (1280 ps with A high and B low on every stage, 1559 ps with the reverse), so the chain benches must use the sweep's pattern.
    * - B5
      - A window cut only in the quiet tail never moves energy_check_pct past 1%, so the energy window fault is never caught.
      - medium
@@ -112,7 +112,7 @@ Cases of the second reading
      - Each rival sized only to pass the delay goal lets the ranking follow where each sweep stopped, not the topology.
      - high
      - Every rival is sized by one rule, least energy at one stated chain delay with the same loads, given in reports/sizing.md.
-     - The mirror sweep of make sizing applies the rule. The rows of the gp and tg cells carry it, and the chain bench row of the mirror asks that the extracted delay be shown within the target.
+     - The case held. In the sweep of make sizing (reports/sizing.md, points p004 and p001) the plan's 0.84 um pull-ups give 0.31 of the reference delay at 0.40 of its energy, while all devices at 0.42 um give 0.41 at 0.33, so a faster sizing costs the mirror energy that a slower rival would not pay. The sweep applies the rule, the rows of the gp and tg cells in signoff/pending carry it, and the row of the mirror's chain bench asks that the extracted delay be shown within the target.
    * - 3
      - One placement per rival cannot tell the topology apart from the luck of one placement, since the wiring can outweigh the carry cells.
      - medium
