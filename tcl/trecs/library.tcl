@@ -29,7 +29,7 @@ proc trecs::cell {name body} {
     }
     dict for {device width} [dict get $body widths] {
         if {![string is double -strict $width] || $width <= 0} {
-            error "cell $name: width of $device is not a number of um: '$width'"
+            error "cell $name: width of $device must be a positive number of um, not '$width'"
         }
     }
     dict set cells $name $body

@@ -7,6 +7,9 @@ namespace eval trecs::paint {
 
 proc trecs::paint::units {um} {
     variable units_per_um
+    if {![string is double -strict $um]} {
+        error "'$um' is not a length in um"
+    }
     set value [expr {$um * $units_per_um}]
     set whole [expr {round($value)}]
     if {abs($value - $whole) > 1e-6} {
