@@ -28,7 +28,7 @@ Every cell is one unithd row high and a whole number of sites wide.
    * - Devices
      - sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, L = 0.15 um, W at least 0.42 um
    * - Pins
-     - li1, with the PDK's pin names
+     - li1, with the PDK's pin names. Each signal pin holds a whole mcon centred on a crossing of the sky130hd platform's metal1 tracks, which lie at 0.17 um plus multiples of 0.34 um in both directions. tests/pins.test checks this on lef/trecs.lef.
 
 The implant and threshold bands match those of the PDK's cells, so that neighbours merge them. Each cell script sets them as Magic mask hints through the frame procedure of tcl/trecs/paint.tcl, which also sets the abstract's properties (FIXED_BBOX, LEFclass CORE, LEFsite unithd, LEFsymmetry X Y). Without those properties Magic writes a row cell as CLASS BLOCK with no site.
 

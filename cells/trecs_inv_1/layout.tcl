@@ -24,5 +24,5 @@ pin Y output 0.70 1.0 1.24 1.34
 hint NPC 0 0.975 $width 1.345
 poly_contact 0.255 1.075
 rect poly 0.205 0.995 0.645 1.325
-rect li 0.09 1.075 0.505 1.245
-pin A input 0.09 1.075 0.505 1.245
+rect li 0.085 1.075 0.505 1.31
+pin A input 0.085 1.075 0.505 1.31

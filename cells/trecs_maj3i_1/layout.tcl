@@ -8,12 +8,12 @@ set pbottom [expr {2.485 - $wp}]
 #   nfet  [nx] C [Y] B [ng] A [VGND] A [nx] B [VGND]
 #   pfet  [px] C [Y] B [pg] A [VPWR] A [px] B [VPWR]
 # The two A gates share a poly bar, and the B gates are joined on metal1.
-set gates {0.63 1.31 1.73 2.16 2.59}
-set contacts {0.33 0.885 1.86 2.29 2.72}
+set gates {0.51 1.19 1.61 2.04 2.47}
+set contacts {0.21 0.765 1.74 2.17 2.60}
 
 # diffusion and gates
-rect ndiff 0.27 0.235 2.95 $ntop
-rect pdiff 0.27 $pbottom 2.95 2.485
+rect ndiff 0.15 0.235 2.83 $ntop
+rect pdiff 0.15 $pbottom 2.83 2.485
 foreach x $gates {
     set left [expr {$x - 0.075}]
     set right [expr {$x + 0.075}]
@@ -50,14 +50,14 @@ mcon $nx2 2.14
 rect metal1 [expr {$nx1 - 0.03}] 2.11 [expr {$nx2 + 0.2}] 2.34
 
 # gate contacts in one row between the strips
-set row [expr {max($ntop + 0.205, 0.86)}]
+set row [expr {max($ntop + 0.205, 1.105)}]
 # The cut band stops 0.3 um short of each side, since kit neighbours hold theirs at other heights.
 hint NPC 0.3 [expr {$row - 0.1}] [expr {$width - 0.3}] [expr {$row + 0.27}]
 lassign $gates gc gb1 ga1 ga2 gb2
 foreach x [list $gc $gb1 $gb2] {
     poly_contact [expr {$x - 0.085}] $row y
 }
-poly_contact 1.86 $row y
+poly_contact 1.74 $row y
 rect poly [expr {$ga1 - 0.075}] [expr {$row - 0.08}] [expr {$ga2 + 0.075}] [expr {$row + 0.25}]
 
 # B gates joined above the row
@@ -75,8 +75,9 @@ rect li $y 0.3 [expr {$y + 0.17}] 2.4
 # pins
 set low [expr {$row - 0.08}]
 set high [expr {$row + 0.25}]
-rect li 0.34 $low 0.715 $high
-pin C input 0.34 $low 0.715 $high
+rect li 0.22 $low 0.595 $high
+pin C input 0.22 $low 0.595 $high
 pin B input [expr {$gb1 - 0.085}] $low [expr {$gb1 + 0.085}] $high
-pin A input 1.86 $low 2.03 $high
+rect li 1.74 $low 1.955 $high
+pin A input 1.74 $low 1.955 $high
 pin Y output $y 1.2 [expr {$y + 0.17}] 1.5
