@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work, and the project keeps this table of what each finding asked for and what now covers it. A second reading of the plan raised four more cases, which follow the first table. Severity is high where the finding would stop a check or the study from ever passing, medium where it would give a wrong figure, and low where it costs time only.
+The plan's design review came before any design work. The project keeps this table of what each finding asked for and what now covers it. A second reading of the plan raised four more cases, which follow the first table. Severity is high where the finding would stop a check or the study from ever passing, medium where it would give a wrong figure, and low where it costs time only.
 
 Findings of the first review
 ----------------------------

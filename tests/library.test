@@ -3,7 +3,7 @@ namespace import tcltest::*
 lappend auto_path tcl
 package require trecs
 
-set cases tests/cases/library
+set cases tests/cases/lef
 set good {sites 3 inputs {A} outputs {Y} function {Y {!A}} widths {nfet 0.42 pfet 0.42}}
 
 proc entry {args} {
@@ -34,8 +34,8 @@ test library-1.1 {the committed table loads both cells} -body {
 } -result {trecs_inv_1 trecs_maj3i_1}
 
 test library-1.2 {a table file read by path} -body {
-    trecs::load_library $cases/good.tcl
-} -result {trecs_probe_1}
+    trecs::load_library $cases/library.tcl
+} -result {trecs_probe_1 trecs_probe_2}
 
 test library-1.3 {a missing table file fails} -body {
     trecs::load_library $cases/absent.tcl
