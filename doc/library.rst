@@ -54,7 +54,7 @@ Cells
 trecs_inv_1
 ~~~~~~~~~~~
 
-One nfet of 0.65 um and one pfet of 1.0 um share a gate. The pfet width lies on a bin edge of the continuous model set, and under sign-off's compatibility mode ngspice takes it into the bin from 1.0 um to 3.0 um. The inverter drives the carry in of every chain bench and inverts the operands of the mirror rival's odd bits.
+One nfet of 0.65 um and one pfet of 1.0 um share a gate. The pfet width lies on a bin edge of the continuous model set. In a one-device .op run of ngspice 45 at tt under spice/.spiceinit, ngspice took it into the bin from 1.0 um to 3.0 um. The inverter drives the carry in of every chain bench and inverts the operands of the mirror rival's odd bits.
 
 trecs_maj3i_1
 ~~~~~~~~~~~~~
