@@ -79,7 +79,7 @@ Findings of the first review
      - The energy estimate compared against C V squared instead of half of it, and summed only the wiring capacitance.
      - medium
      - Half of the switched capacitance times VDD squared, with gate, junction, wiring and load capacitance.
-     - Not built yet. Step 3 of the plan, with the chain benches.
+     - tcl/trecs/estimate.tcl computes the estimate from the model cards of the bins that ngspice chooses, and tests/sizing_check.test holds the sizing sweep's chosen mirror chain to it within 25% (7.50 fJ against an estimate of 6.80 fJ at tt), with a case showing that a factor of 2 falls outside. The comparison on the extracted chain benches comes with step 3.
    * - B4
      - Minimum-width rivals miss the delay goal against the extracted maj3_1 chain.
      - high
