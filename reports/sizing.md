@@ -9,6 +9,8 @@ Each chain holds four carry cells with every bit propagating. The side inputs ar
 
 The input rises at 0.2 ns and falls 4.0 ns later, and the energy window runs from 0.1 ns to 4.0 ns after the fall. Every chain of a corner sits in one deck with its own supply. The models are the continuous set at tt (1.80 V, 25 C) and ss (1.60 V, 100 C). Transients take adaptive steps of at most 50 ps with chgtol = 1e-16 and trtol = 1, because at ngspice's default chgtol the step control never acts on nodes this small.
 
+The trecs_maj3i_1 schematics give no drain or source areas, so their points leave out the junction capacitance of the diffusions, which the extracted reference includes. Their energies are therefore low against the reference, by more at wider points. The chain benches on the extracted cells give the figures that are signed off.
+
 | figure | definition |
 |---|---|
 | delay_ps | worst of the rising and falling carry, 50% at the chain input to 50% at the fourth carry |
