@@ -341,11 +341,11 @@ delay_ps 150.0 is not the worse edge, rise at 200.0 ps}
     } -returnCodes error -result {delay_ps 199.0 is less than the chain's fall at 200.0 ps}
 
     test sizing_check-delay-12 {a missing stage measure stops the check} -body {
-        stage_delays [case stages_missing.log]
+        stage_delays [case stages_missing.txt]
     } -returnCodes error -result {measure rise3 is missing}
 
     test sizing_check-delay-13 {a failed stage measure stops the check} -body {
-        stage_delays [case stages_failed.log]
+        stage_delays [case stages_failed.txt]
     } -returnCodes error -result {Error: measure  fall2  trig(TRIG) : out of interval}
 
     test sizing_check-delay-14 {a negative stage delay stops the reading} -body {
@@ -469,28 +469,28 @@ delay_ps 150.0 is not the worse edge, rise at 200.0 ps}
     }
 
     test sizing_check-dump-1 {the dump's bin and the card agree} -body {
-        set values [good_parameters [case dump.log]]
+        set values [good_parameters [case dump.txt]]
         list [dict get $values card] [dict get $values defaults]
     } -result {nshort_model.48 {ad 0.0 as 0.0 pd 0.0 ps 0.0}}
 
     test sizing_check-dump-2 {a card value that ngspice did not use fails} -body {
-        good_parameters [regsub {(\mcgso\s+)\S+} [case dump.log] {\12.45907e-10}]
+        good_parameters [regsub {(\mcgso\s+)\S+} [case dump.txt] {\12.45907e-10}]
     } -returnCodes error -result {cgso of card nshort_model.48 in sky130_fd_pr__nfet_01v8 is 2.449068e-10 in the library, but ngspice used 2.45907e-10}
 
     test sizing_check-dump-3 {a dump without the compatibility mode fails} -body {
-        trecs::estimate::read_dump [string map {{Compatibility modes selected: hs a} {}} [case dump.log]]
+        trecs::estimate::read_dump [string map {{Compatibility modes selected: hs a} {}} [case dump.txt]]
     } -returnCodes error -result {the log lacks "Compatibility modes selected: hs a", so ngspice ran without sign-off's compatibility mode}
 
     test sizing_check-dump-4 {a garbled dump fails} -body {
-        trecs::estimate::read_dump [case dump_garbled.log]
+        trecs::estimate::read_dump [case dump_garbled.txt]
     } -returnCodes error -result {the dump's row 'cgdo 2.44907e-10 2.44907e-10' has 2 values for 1 models}
 
     test sizing_check-dump-5 {a model row without instance and card fails} -body {
-        trecs::estimate::read_dump [string map {x1:nshort_model.48 nshort_model.48} [case dump.log]]
+        trecs::estimate::read_dump [string map {x1:nshort_model.48 nshort_model.48} [case dump.txt]]
     } -returnCodes error -result {the dump's model row holds 'nshort_model.48', not instance:card}
 
     test sizing_check-dump-6 {a parameter that the dump prints as no value fails} -body {
-        good_parameters [regsub {(\mcjs\s+)\S+} [case dump.log] {\1<<NAN, error = 7>>}]
+        good_parameters [regsub {(\mcjs\s+)\S+} [case dump.txt] {\1<<NAN, error = 7>>}]
     } -returnCodes error -result {the dump gives cjs of x1 as '<<NAN, error = 7>>', not a number}
 
     test sizing_check-dump-7 {a dump without the device fails} -body {
@@ -514,7 +514,7 @@ delay_ps 150.0 is not the worse edge, rise at 200.0 ps}
 
     test sizing_check-netlist-4 {a switched node that no element touches fails} -body {
         set netlist [trecs::estimate::netlist [case netlist.spice]]
-        set values [good_parameters [case dump.log]]
+        set values [good_parameters [case dump.txt]]
         set parameters [dict create]
         foreach geometry [trecs::estimate::geometries $netlist] {
             dict set parameters $geometry $values
