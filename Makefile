@@ -12,7 +12,9 @@ all: cells lef verilog extract
 
 cells: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: cells/%/layout.tcl cells/%/%.spice $(PAINT)
+# ports are numbered from the schematic's .subckt line
+.SECONDEXPANSION:
+build/gds/%.gds: cells/%/layout.tcl cells/$$*/$$*.spice $(PAINT)
 	@mkdir -p build/gds build/mag build/lef/cells build/logs
 	TRECS_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) tcl/magic_cell.tcl </dev/null >build/logs/$*.magic.log 2>&1 \
 		|| { tail -20 build/logs/$*.magic.log; exit 1; }
