@@ -49,7 +49,7 @@ mcon $nx1 2.14
 mcon $nx2 2.14
 rect metal1 [expr {$nx1 - 0.03}] 2.11 [expr {$nx2 + 0.2}] 2.34
 
-# gate contacts in one row between the strips
+# gate contacts in one row between the strips, the A bar's over the VGND column
 set row [expr {max($ntop + 0.205, 1.105)}]
 # The cut band stops 0.3 um short of each side, since kit neighbours hold theirs at other heights.
 hint NPC 0.3 [expr {$row - 0.1}] [expr {$width - 0.3}] [expr {$row + 0.27}]
@@ -57,7 +57,7 @@ lassign $gates gc gb1 ga1 ga2 gb2
 foreach x [list $gc $gb1 $gb2] {
     poly_contact [expr {$x - 0.085}] $row y
 }
-poly_contact 1.74 $row y
+poly_contact $vgnd $row y
 rect poly [expr {$ga1 - 0.075}] [expr {$row - 0.08}] [expr {$ga2 + 0.075}] [expr {$row + 0.25}]
 
 # B gates joined above the row
@@ -78,6 +78,6 @@ set high [expr {$row + 0.25}]
 rect li 0.22 $low 0.595 $high
 pin C input 0.22 $low 0.595 $high
 pin B input [expr {$gb1 - 0.085}] $low [expr {$gb1 + 0.085}] $high
-rect li 1.74 $low 1.955 $high
-pin A input 1.74 $low 1.955 $high
+rect li $vgnd $low 1.955 $high
+pin A input $vgnd $low 1.955 $high
 pin Y output $y 1.2 [expr {$y + 0.17}] 1.5
