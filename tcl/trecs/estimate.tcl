@@ -868,10 +868,7 @@ proc trecs::estimate::energy {capacitance vdd stages} {
 # The whole estimate: one .op run in folder for the bins, then the cards.
 proc trecs::estimate::switched_energy {folder netlist switched corner stages {library {}}} {
     if {$library eq {}} {
-        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
-            error "PDK_ROOT is not set, so the sky130 models can't be found"
-        }
-        set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+        set library [trecs::spice::model_library]
     }
     set geometries [geometries $netlist]
     set deck [trecs::spice::write_deck $folder probe.spice [probe_deck $corner $geometries]]

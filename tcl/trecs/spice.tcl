@@ -18,7 +18,7 @@ proc trecs::spice::userinit_dir {} {
     return [file join $::trecs::root spice]
 }
 
-proc trecs::spice::models {corner} {
+proc trecs::spice::model_library {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
         error "PDK_ROOT is not set, so the sky130 models can't be found"
     }
@@ -26,7 +26,11 @@ proc trecs::spice::models {corner} {
     if {![file readable $path]} {
         error "no model library at $path"
     }
-    return ".lib $path $corner"
+    return $path
+}
+
+proc trecs::spice::models {corner} {
+    return ".lib [model_library] $corner"
 }
 
 # The continuous models define each kit device as a subcircuit, which an M
