@@ -91,18 +91,48 @@ proc trecs::spice::start {deck} {
 
 # all jobs, logs in order
 proc trecs::spice::finish {jobs} {
-    variable output
     variable running
     set running [llength $jobs]
     foreach job $jobs {
-        set channel [dict get $job channel]
-        set output($channel) {}
-        fileevent $channel readable [list [namespace current]::collect $channel]
+        watch $job
     }
     while {$running > 0} {
         vwait [namespace current]::running
     }
+    return [close_all $jobs]
+}
 
+proc trecs::spice::watch {job} {
+    variable output
+    set channel [dict get $job channel]
+    set output($channel) {}
+    fileevent $channel readable [list [namespace current]::collect $channel]
+}
+
+# Every deck run with at most limit processes at once, logs in order.
+proc trecs::spice::pool {decks limit} {
+    variable running
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "the process limit must be a positive whole number, not '$limit'"
+    }
+    set jobs {}
+    set running 0
+    set next 0
+    while {$next < [llength $decks] || $running > 0} {
+        while {$running < $limit && $next < [llength $decks]} {
+            set job [start [lindex $decks $next]]
+            lappend jobs $job
+            incr running
+            incr next
+            watch $job
+        }
+        vwait [namespace current]::running
+    }
+    return [close_all $jobs]
+}
+
+proc trecs::spice::close_all {jobs} {
+    variable output
     set logs {}
     set problems {}
     foreach job $jobs {

@@ -1,0 +1,558 @@
+namespace eval trecs::char {
+    # the hd library's index values for its _1 cells, in ns and pF
+    variable slews {0.01 0.0230506 0.0531329 0.1224745 0.2823108 0.6507428 1.5}
+    variable loads {0.0005 0.0013017 0.0033887 0.0088218 0.0229662 0.0597886 0.1556496}
+
+    variable corners {
+        tt {process tt vdd 1.8 temp 25 library trecs__tt_025C_1v80}
+        ss {process ss vdd 1.6 temp 100 library trecs__ss_100C_1v60}
+    }
+
+    variable lower 0.2
+    variable upper 0.8
+    variable middle 0.5
+    variable max_transition 1.5
+
+    # Sign-off's transient tolerances. Its abstol follows the lightest load.
+    variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-10"
+
+    # The input edge starts after the operating point, and the run lasts until
+    # the output has settled. The settling allowance is a resistance times the
+    # load, generous for the weakest cell, and every run checks that the
+    # output ended within settle_share of its rail.
+    variable start_ns 0.02
+    variable least_settle_ns 2.0
+    variable settle_kohm {tt 400 ss 800}
+    variable settle_share 0.01
+    variable steps_per_window 50
+}
+
+proc trecs::char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "no corner $name (corners: [dict keys $corners])"
+    }
+    return [dict get $corners $name]
+}
+
+# logic
+
+proc trecs::char::evaluate {tree values} {
+    set operands [lrange $tree 1 end]
+    switch -- [lindex $tree 0] {
+        name {
+            return [dict get $values [lindex $tree 1]]
+        }
+        not {
+            return [expr {![evaluate [lindex $tree 1] $values]}]
+        }
+        and {
+            set result 1
+            foreach operand $operands {
+                set result [expr {$result && [evaluate $operand $values]}]
+            }
+            return $result
+        }
+        or {
+            set result 0
+            foreach operand $operands {
+                set result [expr {$result || [evaluate $operand $values]}]
+            }
+            return $result
+        }
+        xor {
+            set result 0
+            foreach operand $operands {
+                set result [expr {$result ^ [evaluate $operand $values]}]
+            }
+            return $result
+        }
+    }
+    error "unknown function node [lindex $tree 0]"
+}
+
+# Every assignment of the inputs, each as a dict of input and level.
+proc trecs::char::states {inputs} {
+    set sides $inputs
+    set states {}
+    for {set code 0} {$code < (1 << [llength $sides])} {incr code} {
+        set state [dict create]
+        set bit [llength $sides]
+        foreach side $sides {
+            incr bit -1
+            dict set state $side [expr {($code >> $bit) & 1}]
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+# For each output and each side state in which pin moves it, the output's
+# edge when pin rises (1 rise, 0 fall). States in which no output moves
+# are kept apart as quiet.
+proc trecs::char::arcs {cell pin} {
+    set trees [trecs::verilog::functions $cell]
+    set inputs [trecs::cell_get $cell inputs]
+    set moving {}
+    set quiet {}
+    foreach state [states [lsearch -all -inline -not -exact $inputs $pin]] {
+        set moved 0
+        dict for {output tree} $trees {
+            set low [evaluate $tree [dict replace $state $pin 0]]
+            set high [evaluate $tree [dict replace $state $pin 1]]
+            if {$low != $high} {
+                lappend moving [list $output $state $high]
+                set moved 1
+            }
+        }
+        if {!$moved} {
+            lappend quiet $state
+        }
+    }
+    return [dict create moving $moving quiet $quiet]
+}
+
+proc trecs::char::sense {edges} {
+    set edges [lsort -unique $edges]
+    if {$edges eq {1}} {
+        return positive_unate
+    } elseif {$edges eq {0}} {
+        return negative_unate
+    }
+    return non_unate
+}
+
+# decks
+
+proc trecs::char::node {port} {
+    switch -- [string toupper $port] {
+        VPWR - VPB {
+            return vpwr
+        }
+        VGND - VNB {
+            return 0
+        }
+    }
+    return [string tolower $port]
+}
+
+proc trecs::char::volts {share vdd} {
+    return [format %.6g [expr {$share * $vdd}]]
+}
+
+proc trecs::char::ramp {vdd rising slew_ns} {
+    variable start_ns
+    variable lower
+    variable upper
+    set full [expr {$slew_ns / ($upper - $lower)}]
+    set begin [format %.6g $start_ns]
+    set end [format %.6g [expr {$start_ns + $full}]]
+    if {$rising} {
+        return "0 0 ${begin}n 0 ${end}n $vdd"
+    }
+    return "0 $vdd ${begin}n $vdd ${end}n 0"
+}
+
+proc trecs::char::stop_ns {corner slew_ns load_pf} {
+    variable start_ns
+    variable least_settle_ns
+    variable settle_kohm
+    variable lower
+    variable upper
+    set settle [expr {max($least_settle_ns, [dict get $settle_kohm $corner] * $load_pf)}]
+    return [expr {$start_ns + $slew_ns / ($upper - $lower) + $settle}]
+}
+
+proc trecs::char::header {cell corner} {
+    variable options
+    set values [corner $corner]
+    set ports [dict get [trecs::netlist::read [trecs::netlist::extracted $cell] $cell] ports]
+    set nodes {}
+    foreach port $ports {
+        lappend nodes [node $port]
+    }
+    set lines [list "* $cell at $corner"]
+    lappend lines [trecs::spice::models [dict get $values process]]
+    lappend lines ".temp [dict get $values temp]"
+    lappend lines ".option $options"
+    lappend lines [trecs::netlist::subckt $cell]
+    lappend lines "xdut [join $nodes] $cell"
+    lappend lines "vvpwr vpwr 0 [dict get $values vdd]"
+    return $lines
+}
+
+# One transient for each side state, edge, slew and load. Measure names
+# carry the run's number, so that one log holds them all.
+proc trecs::char::sweep_deck {cell corner pin} {
+    variable slews
+    variable loads
+    variable middle
+    variable lower
+    variable upper
+    variable steps_per_window
+    set vdd [dict get [corner $corner] vdd]
+    set inputs [trecs::cell_get $cell inputs]
+    set outputs [trecs::cell_get $cell outputs]
+    set arcs [arcs $cell $pin]
+
+    set lines [header $cell $corner]
+    foreach input $inputs {
+        if {$input eq $pin} {
+            lappend lines "v[node $input] [node $input] 0 pwl([ramp $vdd 1 [lindex $slews 0]])"
+        } else {
+            lappend lines "v[node $input] [node $input] 0 dc 0"
+        }
+    }
+    foreach output $outputs {
+        lappend lines "cload_[node $output] [node $output] 0 [lindex $loads 0]p"
+    }
+    lappend lines .control
+
+    # moving states over the grid, quiet states at the lightest load
+    set runs {}
+    foreach arc [dict get $arcs moving] {
+        lassign $arc output state
+        foreach rising {1 0} {
+            foreach slew $slews {
+                foreach load $loads {
+                    lappend runs [list moving $output $state $rising $slew $load]
+                }
+            }
+        }
+    }
+    foreach state [dict get $arcs quiet] {
+        foreach rising {1 0} {
+            foreach slew $slews {
+                lappend runs [list quiet {} $state $rising $slew [lindex $loads 0]]
+            }
+        }
+    }
+
+    set number 0
+    set plan {}
+    foreach run $runs {
+        lassign $run kind output state rising slew load
+        incr number
+        dict for {side level} $state {
+            lappend lines "alter @v[node $side]\[dc\] = [expr {$level * $vdd}]"
+        }
+        lappend lines "alter @v[node $pin]\[pwl\] = \[ [ramp $vdd $rising $slew] \]"
+        foreach each $outputs {
+            lappend lines "alter cload_[node $each] = ${load}p"
+        }
+        set stop [stop_ns $corner $slew $load]
+        set most [format %.4g [expr {$stop / $steps_per_window}]]
+        lappend lines "tran [format %.4g [expr {$most / 10}]]n [format %.6g $stop]n 0 ${most}n"
+        set direction [expr {$rising ? "rise" : "fall"}]
+        # ngspice refuses a find at the stop time itself, so the end values are
+        # read half a largest step before it
+        set stop_text [format %.6g [expr {$stop - $most / 2}]]n
+        if {$kind eq "moving"} {
+            set out [node $output]
+            set edge [expr {$rising ? [lindex $arc 2] : ![lindex $arc 2]}]
+            set out_direction [expr {$edge ? "rise" : "fall"}]
+            set half [volts $middle $vdd]
+            set first [volts [expr {$edge ? $lower : $upper}] $vdd]
+            set second [volts [expr {$edge ? $upper : $lower}] $vdd]
+            lappend lines "meas tran delay_$number trig v([node $pin]) val=$half $direction=1 targ v($out) val=$half $out_direction=last"
+            lappend lines "meas tran slew_$number trig v($out) val=$first $out_direction=last targ v($out) val=$second $out_direction=last"
+            lappend lines "meas tran final_$number find v($out) at=$stop_text"
+        }
+        lappend lines "meas tran charge_$number integ i(vvpwr) from=0 to=$stop_text"
+        lappend lines "meas tran before_$number find i(vvpwr) at=0"
+        lappend lines "meas tran after_$number find i(vvpwr) at=$stop_text"
+        lappend lines "meas tran input_$number integ i(v[node $pin]) from=0 to=$stop_text"
+        lappend lines "destroy all"
+        lappend plan [list $number {*}$run]
+    }
+    lappend lines quit .endc .end
+    return [list "[join $lines \n]\n" $plan]
+}
+
+# leakage, one operating point per input state
+
+proc trecs::char::leakage_deck {cell corner} {
+    set vdd [dict get [corner $corner] vdd]
+    set inputs [trecs::cell_get $cell inputs]
+    set lines [header $cell $corner]
+    foreach input $inputs {
+        lappend lines "v[node $input] [node $input] 0 dc 0"
+    }
+    lappend lines .control
+    set plan {}
+    set number 0
+    foreach state [states $inputs] {
+        incr number
+        dict for {input level} $state {
+            lappend lines "alter @v[node $input]\[dc\] = [expr {$level * $vdd}]"
+        }
+        lappend lines op "let leakage_$number = -$vdd * i(vvpwr)" "print leakage_$number" "destroy all"
+        lappend plan [list $number $state]
+    }
+    lappend lines quit .endc .end
+    return [list "[join $lines \n]\n" $plan]
+}
+
+# results
+
+proc trecs::char::run_names {plan} {
+    set names {}
+    foreach entry $plan {
+        lassign $entry number kind
+        if {$kind eq "moving"} {
+            lappend names delay_$number slew_$number final_$number
+        }
+        lappend names charge_$number before_$number after_$number input_$number
+    }
+    return $names
+}
+
+proc trecs::char::mean {values} {
+    if {[llength $values] == 0} {
+        error "no value to average"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Figures of one sweep, in seconds, farads and joules: for each output its
+# timing sense and, for each output edge, delay and slew tables at the
+# slowest side state and the internal energy table averaged over states;
+# the related pin's capacitance for each of its edges, and its own energy
+# for each edge where some side state leaves every output still.
+proc trecs::char::sweep_figures {cell corner pin text plan} {
+    variable slews
+    variable loads
+    variable settle_share
+    variable steps_per_window
+    set vdd [dict get [corner $corner] vdd]
+    set values [trecs::spice::results $text [run_names $plan]]
+
+    set runs {}
+    foreach entry $plan {
+        lassign $entry number kind output state rising slew load
+        set stop [expr {[stop_ns $corner $slew $load] * 1e-9}]
+        set end [expr {$stop - $stop / $steps_per_window / 2}]
+        set leak [expr {-$vdd * ([dict get $values before_$number] + [dict get $values after_$number]) / 2 * $end}]
+        set energy [expr {-$vdd * [dict get $values charge_$number] - $leak}]
+        set run [dict create kind $kind output $output rising $rising slew $slew load $load \
+            input [expr {abs([dict get $values input_$number]) / $vdd}]]
+        if {$kind eq "moving"} {
+            set high [evaluate [dict get [trecs::verilog::functions $cell] $output] [dict replace $state $pin 1]]
+            set edge [expr {$rising ? $high : !$high}]
+            set rail [expr {$edge ? $vdd : 0.0}]
+            set final [dict get $values final_$number]
+            if {abs($final - $rail) > $settle_share * $vdd} {
+                error "$cell $corner: $output ended at $final V, not within [expr {100 * $settle_share}]% of $rail V, in run $number (pin $pin, slew $slew ns, load $load pF), so the run was too short to settle"
+            }
+            if {$edge} {
+                set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+            }
+            dict set run edge $edge
+            dict set run delay [dict get $values delay_$number]
+            dict set run slew_out [dict get $values slew_$number]
+        }
+        dict set run energy $energy
+        lappend runs $run
+    }
+
+    set result [dict create outputs {} capacitance {} energy {}]
+    foreach output [trecs::cell_get $cell outputs] {
+        set edges {}
+        foreach run $runs {
+            if {[dict get $run kind] eq "moving" && [dict get $run output] eq $output} {
+                lappend edges [expr {[dict get $run edge] == [dict get $run rising]}]
+            }
+        }
+        if {[llength $edges] == 0} {
+            continue
+        }
+        dict set result outputs $output sense [sense $edges]
+        foreach edge {1 0} {
+            set delay {}
+            set slew_out {}
+            set energy {}
+            foreach slew $slews {
+                set delay_row {}
+                set slew_row {}
+                set energy_row {}
+                foreach load $loads {
+                    set worst {}
+                    set energies {}
+                    foreach run $runs {
+                        if {[dict get $run kind] ne "moving" || [dict get $run output] ne $output
+                                || [dict get $run edge] != $edge || [dict get $run slew] != $slew
+                                || [dict get $run load] != $load} {
+                            continue
+                        }
+                        if {$worst eq {} || [dict get $run delay] > [dict get $worst delay]} {
+                            set worst $run
+                        }
+                        lappend energies [dict get $run energy]
+                    }
+                    if {$worst eq {}} {
+                        error "$cell $corner: no run moves $output [expr {$edge ? "up" : "down"}] from $pin at slew $slew ns, load $load pF"
+                    }
+                    lappend delay_row [dict get $worst delay]
+                    lappend slew_row [dict get $worst slew_out]
+                    lappend energy_row [mean $energies]
+                }
+                lappend delay $delay_row
+                lappend slew_out $slew_row
+                lappend energy $energy_row
+            }
+            set name [expr {$edge ? "rise" : "fall"}]
+            dict set result outputs $output $name [dict create delay $delay slew $slew_out energy $energy]
+        }
+    }
+
+    # pin capacitance at the fastest edge and lightest load
+    foreach rising {1 0} {
+        set charges {}
+        set quiet {}
+        foreach run $runs {
+            if {[dict get $run rising] != $rising} {
+                continue
+            }
+            if {[dict get $run slew] == [lindex $slews 0] && [dict get $run load] == [lindex $loads 0]} {
+                lappend charges [dict get $run input]
+            }
+        }
+        set name [expr {$rising ? "rise" : "fall"}]
+        dict set result capacitance $name [mean $charges]
+        set row {}
+        foreach slew $slews {
+            set energies {}
+            foreach run $runs {
+                if {[dict get $run kind] eq "quiet" && [dict get $run rising] == $rising && [dict get $run slew] == $slew} {
+                    lappend energies [dict get $run energy]
+                }
+            }
+            if {[llength $energies]} {
+                lappend row [mean $energies]
+            }
+        }
+        if {[llength $row]} {
+            dict set result energy $name $row
+        }
+    }
+    return $result
+}
+
+proc trecs::char::leakage_figures {cell corner text plan} {
+    set names {}
+    foreach entry $plan {
+        lappend names leakage_[lindex $entry 0]
+    }
+    set values [trecs::spice::results $text $names]
+    set result {}
+    foreach entry $plan {
+        lassign $entry number state
+        lappend result [list $state [dict get $values leakage_$number]]
+    }
+    return $result
+}
+
+# The greatest load of the index at which no transition of the output, from
+# any pin and input slew, is slower than max_transition. The lightest load
+# stands when even that is too slow.
+proc trecs::char::max_capacitance {sweeps output} {
+    variable loads
+    variable max_transition
+    set limit [expr {$max_transition * 1e-9}]
+    set chosen [lindex $loads 0]
+    foreach load $loads column [lsearch -all [lrepeat [llength $loads] x] x] {
+        set worst 0.0
+        dict for {pin sweep} $sweeps {
+            if {![dict exists $sweep outputs $output]} {
+                continue
+            }
+            foreach edge {rise fall} {
+                foreach row [dict get $sweep outputs $output $edge slew] {
+                    set worst [expr {max($worst, [lindex $row $column])}]
+                }
+            }
+        }
+        if {$worst > $limit} {
+            break
+        }
+        set chosen $load
+    }
+    return $chosen
+}
+
+# Every sweep and leakage run of the cells at the corners, at most jobs
+# ngspice processes at once, each in its own folder under build. Returns
+# corner -> cell -> figures, and writes nothing if any run fails.
+proc trecs::char::characterise {cells corners jobs build} {
+    set decks {}
+    set tasks {}
+    foreach corner $corners {
+        corner $corner
+        foreach cell $cells {
+            set folder [file join $build $corner $cell]
+            file delete -force $folder
+            foreach pin [trecs::cell_get $cell inputs] {
+                lassign [sweep_deck $cell $corner $pin] text plan
+                lappend decks [trecs::spice::write_deck $folder $pin.spice $text]
+                lappend tasks [list sweep $corner $cell $pin $plan]
+            }
+            lassign [leakage_deck $cell $corner] text plan
+            lappend decks [trecs::spice::write_deck $folder leakage.spice $text]
+            lappend tasks [list leakage $corner $cell {} $plan]
+        }
+    }
+
+    set logs [trecs::spice::pool $decks $jobs]
+
+    set result [dict create]
+    foreach task $tasks log $logs {
+        lassign $task kind corner cell pin plan
+        if {$kind eq "sweep"} {
+            dict set result $corner $cell sweeps $pin [sweep_figures $cell $corner $pin $log $plan]
+        } else {
+            dict set result $corner $cell leakage [leakage_figures $cell $corner $log $plan]
+        }
+    }
+    return $result
+}
+
+proc trecs::char::library_figures {cells figures} {
+    variable max_transition
+    set result [dict create max_transition $max_transition order $cells cells {}]
+    foreach cell $cells {
+        set data [dict get $figures $cell]
+        set outputs [trecs::cell_get $cell outputs]
+        set functions [dict create]
+        foreach {output text} [trecs::cell_get $cell function] {
+            dict set functions $output $text
+        }
+        dict set data sites [trecs::cell_get $cell sites]
+        dict set data inputs [trecs::cell_get $cell inputs]
+        dict set data outputs $outputs
+        dict set data function $functions
+        foreach output $outputs {
+            dict set data max_capacitance $output [max_capacitance [dict get $data sweeps] $output]
+        }
+        dict set result cells $cell $data
+    }
+    return $result
+}
+
+proc trecs::char::write_library {folder corner cells figures note} {
+    variable slews
+    variable loads
+    set values [corner $corner]
+    set name [dict get $values library]
+    set text [trecs::liberty::text $name $values $slews $loads [library_figures $cells $figures] $note]
+    file mkdir $folder
+    set path [file join $folder $name.lib]
+    set partial $path.[pid].partial
+    set channel [open $partial w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+    file rename -force $partial $path
+    return $path
+}

@@ -1,0 +1,273 @@
+package require tcltest 2.5
+
+namespace eval ::trecs::test::characterise {
+    namespace import ::tcltest::*
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    lappend ::auto_path [file join $root tcl]
+    package require trecs
+    trecs::load_library
+
+    variable vdd 1.8
+    variable slews $trecs::char::slews
+    variable loads $trecs::char::loads
+
+    # A log of one sweep in which every run rises or falls cleanly. Each
+    # figure may be replaced for chosen runs: changes maps run number to a
+    # dict of measure and value.
+    proc log_of {plan {changes {}}} {
+        variable vdd
+        set lines [list "Note: Compatibility modes selected: hs a" ""]
+        foreach entry $plan {
+            lassign $entry number kind output state rising slew load
+            set values [dict create charge -1e-15 before -1e-12 after -1e-12 input 4.5e-15]
+            if {$kind eq "moving"} {
+                set edge [expr {!$rising}]
+                dict set values delay [expr {100e-12 + $slew * 1e-10 + $load * 1e-8}]
+                dict set values slew [expr {80e-12 + $load * 1e-8}]
+                dict set values final [expr {$edge ? $vdd : 0.0}]
+            }
+            if {[dict exists $changes $number]} {
+                set values [dict merge $values [dict get $changes $number]]
+            }
+            dict for {name value} $values {
+                lappend lines "${name}_$number = $value"
+            }
+        }
+        lappend lines "ngspice-45 done"
+        return [join $lines \n]
+    }
+
+    proc plan_of {cell pin} {
+        return [lindex [trecs::char::sweep_deck $cell tt $pin] 1]
+    }
+
+    proc run_number {plan kind state rising slew load} {
+        foreach entry $plan {
+            lassign $entry number each - each_state each_rising each_slew each_load
+            if {$each eq $kind && $each_state eq $state && $each_rising == $rising
+                    && $each_slew == $slew && $each_load == $load} {
+                return $number
+            }
+        }
+        error "no run $kind $state $rising $slew $load"
+    }
+
+    proc probe_table {args} {
+        set trecs::cells [dict create]
+        foreach {name body} $args {
+            trecs::cell $name $body
+        }
+    }
+
+    # logic
+    test char-logic-1 {the mirror's A moves Y against it in two side states and is quiet in two} -body {
+        trecs::char::arcs trecs_maj3i_1 A
+    } -result {moving {{Y {B 0 C 1} 0} {Y {B 1 C 0} 0}} quiet {{B 0 C 0} {B 1 C 1}}}
+
+    test char-logic-2 {the inverter has one state and no quiet one} -body {
+        trecs::char::arcs trecs_inv_1 A
+    } -result {moving {{Y {} 0}} quiet {}}
+
+    test char-logic-3 {an exclusive or is moved both ways} -setup {
+        probe_table trecs_probe_1 {sites 3 inputs {A B} outputs {X} function {X {A^B}} widths {nfet 0.42}}
+    } -body {
+        list [trecs::char::arcs trecs_probe_1 A] [trecs::char::sense {1 0}] [trecs::char::sense {0 1}]
+    } -cleanup {
+        trecs::load_library
+    } -result {{moving {{X {B 0} 1} {X {B 1} 0}} quiet {}} non_unate non_unate}
+
+    test char-logic-4 {one sense throughout is unate} -body {
+        list [trecs::char::sense {1 1}] [trecs::char::sense {0 0 0}]
+    } -result {positive_unate negative_unate}
+
+    test char-logic-5 {an unknown function node fails} -body {
+        trecs::char::evaluate {nand {name A} {name B}} {A 1 B 1}
+    } -returnCodes error -result {unknown function node nand}
+
+    test char-logic-6 {states count up with the first input highest} -body {
+        trecs::char::states {A B}
+    } -result {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}}
+
+    # decks
+    test char-deck-1 {a sweep deck loads the corner's models once and holds no unit suffix} -body {
+        set text [lindex [trecs::char::sweep_deck trecs_maj3i_1 ss B] 0]
+        list [llength [regexp -all -inline -line {^\.lib } $text]] \
+            [regexp -line {^\.temp 100$} $text] \
+            [regexp {w=[0-9.]+u} $text] \
+            [llength [regexp -all -inline -line {^tran } $text]]
+    } -result {1 1 0 224}
+
+    test char-deck-2 {an unknown corner fails} -body {
+        trecs::char::sweep_deck trecs_inv_1 ff A
+    } -returnCodes error -result {no corner ff (corners: tt ss)}
+
+    test char-deck-3 {the input ramp spans the slew over 60% of the swing} -body {
+        trecs::char::ramp 1.8 1 0.06
+    } -result {0 0 0.02n 0 0.12n 1.8}
+
+    # figures of a sweep
+    test char-figures-1 {a clean sweep gives 7 by 7 tables for both edges} -body {
+        set plan [plan_of trecs_maj3i_1 A]
+        set figures [trecs::char::sweep_figures trecs_maj3i_1 tt A [log_of $plan] $plan]
+        list [dict get $figures outputs Y sense] \
+            [llength [dict get $figures outputs Y rise delay]] \
+            [llength [lindex [dict get $figures outputs Y fall slew] 0]] \
+            [dict keys [dict get $figures energy]]
+    } -result {negative_unate 7 7 {rise fall}}
+
+    test char-figures-2 {the slower side state sets delay and slew, when it is the first} -body {
+        variable slews
+        variable loads
+        set plan [plan_of trecs_maj3i_1 A]
+        set slow [run_number $plan moving {B 0 C 1} 0 [lindex $slews 2] [lindex $loads 3]]
+        set figures [trecs::char::sweep_figures trecs_maj3i_1 tt A \
+            [log_of $plan [dict create $slow {delay 900e-12 slew 700e-12}]] $plan]
+        list [lindex [dict get $figures outputs Y rise delay] 2 3] [lindex [dict get $figures outputs Y rise slew] 2 3]
+    } -result {9e-10 7e-10}
+
+    test char-figures-3 {the slower side state sets delay and slew, when it is the second} -body {
+        variable slews
+        variable loads
+        set plan [plan_of trecs_maj3i_1 A]
+        set slow [run_number $plan moving {B 1 C 0} 0 [lindex $slews 2] [lindex $loads 3]]
+        set figures [trecs::char::sweep_figures trecs_maj3i_1 tt A \
+            [log_of $plan [dict create $slow {delay 900e-12 slew 700e-12}]] $plan]
+        list [lindex [dict get $figures outputs Y rise delay] 2 3] [lindex [dict get $figures outputs Y rise slew] 2 3]
+    } -result {9e-10 7e-10}
+
+    test char-figures-4 {an output just within the settling share passes} -body {
+        variable slews
+        variable loads
+        set plan [plan_of trecs_inv_1 A]
+        set number [run_number $plan moving {} 0 [lindex $slews 0] [lindex $loads 0]]
+        set figures [trecs::char::sweep_figures trecs_inv_1 tt A [log_of $plan [dict create $number {final 1.7821}]] $plan]
+        dict get $figures outputs Y sense
+    } -result {negative_unate}
+
+    test char-figures-5 {an output just short of the settling share fails} -body {
+        variable slews
+        variable loads
+        set plan [plan_of trecs_inv_1 A]
+        set number [run_number $plan moving {} 0 [lindex $slews 0] [lindex $loads 0]]
+        trecs::char::sweep_figures trecs_inv_1 tt A [log_of $plan [dict create $number {final 1.7819}]] $plan
+    } -returnCodes error -match glob -result {trecs_inv_1 tt: Y ended at 1.7819 V, not within 1.0% of 1.8 V, in run * so the run was too short to settle}
+
+    test char-figures-6 {a missing measure fails} -body {
+        set plan [plan_of trecs_inv_1 A]
+        set text [regsub -line {^slew_5 = .*$} [log_of $plan] {}]
+        trecs::char::sweep_figures trecs_inv_1 tt A $text $plan
+    } -returnCodes error -result {measure slew_5 is missing}
+
+    test char-figures-7 {a garbled measure fails} -body {
+        set plan [plan_of trecs_inv_1 A]
+        trecs::char::sweep_figures trecs_inv_1 tt A [log_of $plan {7 {delay 1.2e-1x}}] $plan
+    } -returnCodes error -result {measure delay_7 is not a number: '1.2e-1x'}
+
+    test char-figures-8 {a log without the compatibility mode fails} -body {
+        set plan [plan_of trecs_inv_1 A]
+        set text [string map {"Compatibility modes selected: hs a" ""} [log_of $plan]]
+        trecs::char::sweep_figures trecs_inv_1 tt A $text $plan
+    } -returnCodes error -match glob -result {*lacks "Compatibility modes selected: hs a"*}
+
+    # A rising output of 10 fF takes C V2 = 32.4 fJ from the supply for its
+    # load, which the internal energy leaves out. 100 pA of leakage over the
+    # window is taken out of every edge.
+    test char-figures-9 {internal energy leaves out leakage and the rising load's charge} -body {
+        variable slews
+        set plan [plan_of trecs_inv_1 A]
+        set load 0.0088218
+        set slew [lindex $slews 3]
+        set rise [run_number $plan moving {} 0 $slew $load]
+        set fall [run_number $plan moving {} 1 $slew $load]
+        set stop [expr {[trecs::char::stop_ns tt $slew $load] * 1e-9}]
+        set end [expr {$stop - $stop / $trecs::char::steps_per_window / 2}]
+        set leak [expr {-100e-12 * $end}]
+        set charge_rise [expr {-($load * 1e-12 * 1.8 + 2e-15) + $leak}]
+        set charge_fall [expr {-1e-15 + $leak}]
+        set text [log_of $plan [dict create \
+            $rise [list charge $charge_rise before -100e-12 after -100e-12] \
+            $fall [list charge $charge_fall before -100e-12 after -100e-12]]]
+        set figures [trecs::char::sweep_figures trecs_inv_1 tt A $text $plan]
+        list [format %.4g [lindex [dict get $figures outputs Y rise energy] 3 3]] \
+            [format %.4g [lindex [dict get $figures outputs Y fall energy] 3 3]]
+    } -result {3.6e-15 1.8e-15}
+
+    test char-figures-10 {pin capacitance is the input's charge over the swing} -body {
+        set plan [plan_of trecs_inv_1 A]
+        set figures [trecs::char::sweep_figures trecs_inv_1 tt A [log_of $plan] $plan]
+        format %.4g [dict get $figures capacitance rise]
+    } -result {2.5e-15}
+
+    # greatest load
+    proc sweeps_with {pin column slew} {
+        variable slews
+        variable loads
+        set row [lrepeat [llength $loads] 1e-10]
+        lset row $column $slew
+        set table [lrepeat [llength $slews] $row]
+        set quick [lrepeat [llength $slews] [lrepeat [llength $loads] 1e-10]]
+        set slow [dict create outputs [dict create Y [dict create rise [dict create slew $table] fall [dict create slew $quick]]]]
+        set fast [dict create outputs [dict create Y [dict create rise [dict create slew $quick] fall [dict create slew $quick]]]]
+        if {$pin eq "A"} {
+            return [dict create A $slow B $fast]
+        }
+        return [dict create A $fast B $slow]
+    }
+
+    test char-capacitance-1 {a transition of exactly max_transition is allowed} -body {
+        variable loads
+        expr {[trecs::char::max_capacitance [sweeps_with A 4 1.5e-9] Y] == [lindex $loads end]}
+    } -result 1
+
+    test char-capacitance-2 {a transition just past max_transition stops the load before it, from the first pin} -body {
+        variable loads
+        expr {[trecs::char::max_capacitance [sweeps_with A 4 1.5001e-9] Y] == [lindex $loads 3]}
+    } -result 1
+
+    test char-capacitance-3 {a transition just past max_transition stops the load before it, from the second pin} -body {
+        variable loads
+        expr {[trecs::char::max_capacitance [sweeps_with B 4 1.5001e-9] Y] == [lindex $loads 3]}
+    } -result 1
+
+    test char-capacitance-4 {the lightest load stands when it is already too slow} -body {
+        variable loads
+        expr {[trecs::char::max_capacitance [sweeps_with B 0 2e-9] Y] == [lindex $loads 0]}
+    } -result 1
+
+    # leakage
+    test char-leakage-1 {leakage is read for every input state} -body {
+        set plan [lindex [trecs::char::leakage_deck trecs_inv_1 tt] 1]
+        set text "Compatibility modes selected: hs a\nleakage_1 = 3.4e-12\nleakage_2 = 5.9e-12\n"
+        trecs::char::leakage_figures trecs_inv_1 tt $text $plan
+    } -result {{{A 0} 3.4e-12} {{A 1} 5.9e-12}}
+
+    test char-leakage-2 {a missing state fails} -body {
+        set plan [lindex [trecs::char::leakage_deck trecs_inv_1 tt] 1]
+        trecs::char::leakage_figures trecs_inv_1 tt "Compatibility modes selected: hs a\nleakage_1 = 3.4e-12\n" $plan
+    } -returnCodes error -result {measure leakage_2 is missing}
+
+    # Liberty text
+    test char-liberty-1 {a table row of the wrong length fails} -body {
+        trecs::liberty::table "" cell_rise del_1_7_7 {1 2} {1 2} {{1 2} {1}} 1
+    } -returnCodes error -result {cell_rise has a row of 1 values for 2 values of index_2}
+
+    test char-liberty-2 {a table with too few rows fails} -body {
+        trecs::liberty::table "" cell_rise del_1_7_7 {1 2} {1 2} {{1 2}} 1
+    } -returnCodes error -result {cell_rise has 1 rows for 2 values of index_1}
+
+    test char-liberty-3 {a figure that is no number fails} -body {
+        trecs::liberty::number 1.2.3
+    } -returnCodes error -result {'1.2.3' is not a number}
+
+    test char-liberty-4 {states are written as the kit writes them} -body {
+        trecs::liberty::when {A 0 B 1 C 0}
+    } -result {!A&B&!C}
+
+    # process pool
+    test char-pool-1 {a pool of no processes fails} -body {
+        trecs::spice::pool {} 0
+    } -returnCodes error -result {the process limit must be a positive whole number, not '0'}
+
+    cleanupTests
+}
+namespace delete ::trecs::test::characterise
