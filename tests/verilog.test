@@ -48,7 +48,7 @@ proc minterms {cell output} {
 # Simulates every vector of every cell and returns, for each cell and
 # output, the vectors at which the output is 1. Any other value than 0 or 1
 # is returned as it is printed.
-proc simulated {verilog cells powered} {
+proc simulated {verilog cells powered {flags {}}} {
     global scratch
     set lines {"`timescale 1ns / 1ps" "module bench;" "    integer vector;"}
     if {$powered} {
@@ -91,7 +91,7 @@ proc simulated {verilog cells powered} {
 
     set defines [expr {$powered ? "-DUSE_POWER_PINS" : ""}]
     set program [file join $scratch bench.vvp]
-    run iverilog -g2012 {*}$defines -o $program $verilog $bench
+    run iverilog -g2012 {*}$flags {*}$defines -o $program $verilog $bench
     set ones [dict create]
     foreach cell $cells {
         foreach output [trecs::cell_get $cell outputs] {
@@ -125,9 +125,9 @@ proc simulated {verilog cells powered} {
     return $ones
 }
 
-proc mismatches {verilog powered} {
+proc mismatches {verilog powered {flags {}}} {
     set cells [trecs::cell_names]
-    set ones [simulated $verilog $cells $powered]
+    set ones [simulated $verilog $cells $powered $flags]
     set wrong {}
     foreach cell $cells {
         foreach output [trecs::cell_get $cell outputs] {
@@ -153,6 +153,93 @@ proc headers {verilog define} {
 proc library {} {
     trecs::load_library
     return [trecs::verilog::write $::scratch/trecs.v cells/library.tcl]
+}
+
+proc timed {{liberty tests/cases/liberty/good.lib} {cells {}}} {
+    trecs::load_library
+    return [trecs::verilog::write $::scratch/timed.v cells/library.tcl $cells $liberty]
+}
+
+proc contents {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc paths {verilog} {
+    lsearch -all -inline -regexp [lmap line [split [contents $verilog] \n] {string trim $line}] {=>}
+}
+
+# Returns each path delay that lies outside the range of its arc's
+# cell_rise and cell_fall tables. Sign-off's liberty check holds every
+# specify delay to that range over all corners with a margin of 5%, so this
+# check of the one Liberty with no margin is the stricter.
+proc outside {verilog liberty} {
+    set library [trecs::liberty::read_file $liberty]
+    set wrong {}
+    set checked 0
+    foreach body [split [string map {endmodule \x00} [contents $verilog]] \x00] {
+        if {![regexp {module\s+(\w+)} $body -> cell]} {
+            continue
+        }
+        foreach {all input output rise fall} [regexp -all -inline {\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);} $body] {
+            set entries {}
+            foreach timing [dict get $library cells $cell pins $output timing] {
+                if {$input in [dict get $timing related_pin]} {
+                    foreach table {cell_rise cell_fall} {
+                        lappend entries {*}[concat {*}[dict get $timing tables $table values]]
+                    }
+                }
+            }
+            if {[llength $entries] == 0} {
+                lappend wrong "$cell ($input => $output) has no table"
+                continue
+            }
+            set low [tcl::mathfunc::min {*}$entries]
+            set high [tcl::mathfunc::max {*}$entries]
+            foreach delay [list $rise $fall] {
+                incr checked
+                if {$delay < $low || $delay > $high} {
+                    lappend wrong "$cell ($input => $output) $delay outside $low to $high"
+                }
+            }
+        }
+    }
+    if {$checked == 0} {
+        error "$verilog holds no path delay"
+    }
+    return $wrong
+}
+
+# A gate-level chain: trecs_inv_1 drives input A of trecs_maj3i_1, whose
+# B is held at 1 and C at 0, so that its Y follows the chain input. Returns
+# each change of the two nets, in ps.
+proc chain {verilog flags} {
+    global scratch
+    set bench [file join $scratch chain.v]
+    set channel [open $bench w]
+    puts $channel [join {
+        "`timescale 1ps / 1ps"
+        "module chain;"
+        "    reg in;"
+        "    wire middle, out;"
+        "    trecs_inv_1 first (.Y(middle), .A(in));"
+        "    trecs_maj3i_1 second (.Y(out), .A(middle), .B(1'b1), .C(1'b0));"
+        "    always @(middle) $display(\"middle %0d %b\", $time, middle);"
+        "    always @(out) $display(\"out %0d %b\", $time, out);"
+        "    initial begin"
+        "        in = 0;"
+        "        #1000 in = 1;"
+        "        #2000 in = 0;"
+        "        #2000 $finish;"
+        "    end"
+        "endmodule"
+    } \n]
+    close $channel
+    set program [file join $scratch chain.vvp]
+    run iverilog -g2012 {*}$flags -o $program $verilog $bench
+    return [lsearch -all -inline -regexp [split [run vvp -n $program] \n] {^(middle|out) }]
 }
 
 # library
@@ -319,6 +406,181 @@ test verilog-4.20 {a garbled cell in the table writes no library} -setup {
     list [catch {trecs::verilog::write $scratch/garbled.v tests/cases/verilog/garbled.tcl} message] \
         $message [file exists $scratch/garbled.v]
 } -match glob -result {1 {cell trecs_unknown_1: *} 0}
+
+# specify delays
+
+test verilog-5.1 {with a Liberty, the first lines name both inputs and the table point} -setup {
+    set path [timed]
+} -body {
+    lrange [split [contents $path] \n] 0 1
+} -result {{// Generated by tcl/write_verilog.tcl from cells/library.tcl and tests/cases/liberty/good.lib. Do not edit.} {// Each path delay is the arc's cell_rise and cell_fall at an input slew of 0.1224745 ns and a load of 0.0088218 pF.}}
+
+# In good.lib an entry's digits are arc, table, row and column, so a delay
+# taken from a transposed table would read 0.1144 as well but 0.1243 would
+# come out as 0.1234. The point is row 4, column 4.
+test verilog-5.2 {one path per arc, rise from cell_rise and fall from cell_fall at row 4 and column 4} -setup {
+    set path [timed]
+} -body {
+    paths $path
+} -result {{(A => Y) = (0.1144, 0.1244);} {(A => Y) = (0.2144, 0.2244);} {(B => Y) = (0.3144, 0.3244);} {(C => Y) = (0.4144, 0.4244);}}
+
+test verilog-5.3 {each specify block follows the assignments and closes before endmodule} -setup {
+    set path [timed]
+} -body {
+    regexp -all {assign Y = ~A;\n\n    specify\n        \(A => Y\) = \(0.1144, 0.1244\);\n    endspecify\n\nendmodule} [contents $path]
+} -result 1
+
+test verilog-5.4 {every delay lies within its arc's tables} -setup {
+    set path [timed]
+} -body {
+    outside $path tests/cases/liberty/good.lib
+} -result {}
+
+test verilog-5.5 {the range check itself finds a delay outside the tables} -setup {
+    set path [timed]
+    set channel [open $scratch/outside.v w]
+    puts -nonewline $channel [string map {{(B => Y) = (0.3144, 0.3244);} {(B => Y) = (0.3144, 0.4278);}} [contents $path]]
+    close $channel
+} -body {
+    outside $scratch/outside.v tests/cases/liberty/good.lib
+} -result {{trecs_maj3i_1 (B => Y) 0.4278 outside 0.3111 to 0.3277}}
+
+test verilog-5.6 {iverilog -g2012 reads the timed library with and without power pins and specify} -setup {
+    set path [timed]
+} -body {
+    run iverilog -g2012 -o $scratch/timed.vvp $path
+    run iverilog -g2012 -DUSE_POWER_PINS -o $scratch/timed_powered.vvp $path
+    run iverilog -g2012 -gspecify -DUSE_POWER_PINS -o $scratch/timed_specify.vvp $path
+    lmap name {timed timed_powered timed_specify} {file exists $scratch/$name.vvp}
+} -result {1 1 1}
+
+test verilog-5.7 {every cell still simulates its function with the delays in force} -setup {
+    set path [timed]
+} -body {
+    list [mismatches $path 0 -gspecify] [mismatches $path 1 -gspecify]
+} -result {{} {}}
+
+# iverilog rounds each delay to the 1ps precision of the models, so 0.1244
+# ns is 124 ps. The nets start unknown and settle first after the delays.
+test verilog-5.8 {a gate-level chain switches after the path delays of its cells} -setup {
+    set path [timed]
+} -body {
+    chain $path -gspecify
+} -result {{middle 114 1} {out 338 0} {middle 1124 0} {out 1338 1} {middle 3114 1} {out 3338 0}}
+
+test verilog-5.9 {without -gspecify iverilog leaves the delays out, as in a function-only model} -setup {
+    set path [timed]
+} -body {
+    chain $path {}
+} -result {{middle 0 1} {out 0 0} {middle 1000 0} {out 1000 1} {middle 3000 1} {out 3000 0}}
+
+test verilog-5.10 {write_verilog.tcl with a Liberty writes the same file as the writer} -setup {
+    set path [timed]
+    file delete $scratch/script_timed.v
+} -body {
+    run tclsh tcl/write_verilog.tcl $scratch/script_timed.v tests/cases/liberty/good.lib
+    expr {[contents $scratch/script_timed.v] eq [contents $path]}
+} -result 1
+
+test verilog-5.11 {write_verilog.tcl with a missing Liberty fails and writes nothing} -setup {
+    file delete $scratch/script_missing.v
+} -body {
+    list [catch {exec tclsh tcl/write_verilog.tcl $scratch/script_missing.v tests/cases/liberty/absent.lib 2>@1} message] \
+        $message [file exists $scratch/script_missing.v]
+} -match glob -result {1 {write_verilog: Liberty file tests/cases/liberty/absent.lib does not exist*} 0}
+
+test verilog-5.12 {write_verilog.tcl with three arguments fails} -body {
+    list [catch {exec tclsh tcl/write_verilog.tcl a.v b.lib c 2>@1} message] $message
+} -match glob -result {1 {usage: *}}
+
+test verilog-5.13 {the range check fails on a library with no path delay} -setup {
+    set path [library]
+} -body {
+    outside $path tests/cases/liberty/good.lib
+} -returnCodes error -result "$scratch/trecs.v holds no path delay"
+
+# table point and worst arc
+
+test verilog-6.1 {the point is found by value where it is row 3 and column 2 of a 3 by 3 table} -setup {
+    set path [timed tests/cases/liberty/offset.lib trecs_inv_1]
+} -body {
+    paths $path
+} -result {{(A => Y) = (0.1132, 0.1232);}}
+
+# In worst.lib the A arc gives its greater rise in its first timing group
+# and its greater fall in its second, and the B arc the other way round.
+test verilog-6.2 {timing groups split by when give the greatest rise and the greatest fall} -setup {
+    set path [timed tests/cases/liberty/worst.lib trecs_maj3i_1]
+} -body {
+    paths $path
+} -result {{(A => Y) = (0.26, 0.24);} {(B => Y) = (0.36, 0.34);} {(C => Y) = (0.45, 0.44);}}
+
+test verilog-6.3 {an input that the function names but cannot change has no path} -setup {
+    trecs::load_library tests/cases/verilog/redundant.tcl
+    set path [trecs::verilog::write $scratch/redundant.v tests/cases/verilog/redundant.tcl {} tests/cases/liberty/redundant.lib]
+} -body {
+    paths $path
+} -result {{(A => Y) = (0.1122, 0.1222);}}
+
+test verilog-6.4 {an arc from an input that the function cannot change is refused} -setup {
+    trecs::load_library tests/cases/verilog/redundant.tcl
+    file delete $scratch/refused.v
+} -body {
+    list [catch {trecs::verilog::write $scratch/refused.v tests/cases/verilog/redundant.tcl {} tests/cases/liberty/redundant_stray.lib} message] \
+        $message [file exists $scratch/refused.v]
+} -result {1 {cell trecs_redundant_1: the arc from B to Y at tests/cases/liberty/redundant_stray.lib:40: the function of Y does not depend on B} 0}
+
+test verilog-6.5 {the support of a function is found by evaluation} -body {
+    lmap {text inputs} {
+        {A&B^C} {A B C}
+        {A^B} {A B}
+        {(A&B)|(A&!B)} {A B}
+        {A|!A} {A}
+        {!(A&B)|C} {A B C}
+    } {trecs::verilog::support [trecs::verilog::parse c Y $text $inputs] $inputs}
+} -result {{A B C} {A B} A {} {A B C}}
+
+# units
+
+foreach {number library message} {
+    1 {path x.lib capacitive_load_unit {1.0 pf}}                  {x.lib states no time_unit}
+    2 {path x.lib time_unit 1ns}                                  {x.lib states no capacitive_load_unit}
+    3 {path x.lib time_unit 1ns capacitive_load_unit {1.0 ff}}    {x.lib has capacitive_load_unit (1.0, ff), and the table point is given in pF}
+    4 {path x.lib time_unit 1ns capacitive_load_unit {1000.0 ff}} {x.lib has capacitive_load_unit (1000.0, ff), and the table point is given in pF}
+    5 {path x.lib time_unit 1ns capacitive_load_unit {10.0 pf}}   {x.lib has capacitive_load_unit (10.0, pf), and the table point is given in pF}
+    6 {path x.lib time_unit 10ns capacitive_load_unit {1.0 pf}}   {x.lib has time_unit 10ns, and the path delays are written in ns}
+} {
+    test verilog-6.[expr {$number + 5}] "units refused: $message" -body [list trecs::verilog::check_units $library] \
+        -returnCodes error -result $message
+}
+
+test verilog-6.12 {the units of the project's Liberty pass} -body {
+    trecs::verilog::check_units {path x.lib time_unit 1ns capacitive_load_unit {1.0 pf}}
+} -result {}
+
+# refused Liberty
+
+foreach {number file cells message} {
+    1  inv.lib            {}             {cell trecs_maj3i_1 is not in tests/cases/liberty/inv.lib}
+    2  missing_arc.lib    trecs_maj3i_1  {cell trecs_maj3i_1: tests/cases/liberty/missing_arc.lib has no arc from C to Y}
+    3  stray_arc.lib      trecs_inv_1    {cell trecs_inv_1: the arc from B to Y at tests/cases/liberty/stray_arc.lib:36: B is not an input of the cell}
+    4  sequential_arc.lib trecs_inv_1    {cell trecs_inv_1: the arc from A to Y at tests/cases/liberty/sequential_arc.lib:19 is rising_edge, and only combinational arcs are written}
+    5  no_point.lib       trecs_inv_1    {cell trecs_inv_1: the arc from A to Y at tests/cases/liberty/no_point.lib:19, cell_rise, has no index_2 value at 0.0088218 (index_2: 0.0033887, 0.0229662)}
+    6  zero_delay.lib     trecs_inv_1    {cell trecs_inv_1: the arc from A to Y at tests/cases/liberty/zero_delay.lib:19 has a cell_rise of 0.0 ns at the table point, and a path delay must be positive}
+    7  no_cell_fall.lib   trecs_inv_1    {cell trecs_inv_1: the arc from A to Y at tests/cases/liberty/no_cell_fall.lib:19 has no cell_fall}
+    8  no_output.lib      trecs_inv_1    {cell trecs_inv_1: tests/cases/liberty/no_output.lib has no pin Y}
+    9  unit_ps.lib        trecs_inv_1    {tests/cases/liberty/unit_ps.lib has time_unit 1ps, and the path delays are written in ns}
+    10 short_values.lib   trecs_inv_1    {tests/cases/liberty/short_values.lib:32: cell_rise of trecs_inv_1/Y from A holds 3 values, not 2 x 2 = 4}
+    11 absent.lib         trecs_inv_1    {Liberty file tests/cases/liberty/absent.lib does not exist}
+} {
+    test verilog-7.$number "$file is refused and no library is written" -setup {
+        trecs::load_library
+        file delete $scratch/refused.v
+    } -body [list apply {{scratch file cells} {
+        list [catch {trecs::verilog::write $scratch/refused.v cells/library.tcl $cells tests/cases/liberty/$file} message] \
+            $message [file exists $scratch/refused.v]
+    }} $scratch $file $cells] -result [list 1 $message 0]
+}
 
 file delete -force $scratch
 set failed $tcltest::numTests(Failed)

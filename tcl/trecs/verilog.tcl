@@ -1,5 +1,9 @@
 namespace eval trecs::verilog {
     variable supplies {VPWR supply1 VGND supply0 VPB supply1 VNB supply0}
+
+    # Every path delay is read at this input slew (ns) and output load (pF),
+    # the fourth of the seven index values on each axis of the hd grid.
+    variable point {0.1224745 0.0088218}
 }
 
 # function parser
@@ -193,9 +197,134 @@ proc trecs::verilog::functions {cell} {
     return $trees
 }
 
+# logic
+
+proc trecs::verilog::evaluate {tree values} {
+    set kind [lindex $tree 0]
+    switch -- $kind {
+        name {
+            return [dict get $values [lindex $tree 1]]
+        }
+        not {
+            return [expr {![evaluate [lindex $tree 1] $values]}]
+        }
+    }
+    set results [lmap operand [lrange $tree 1 end] {evaluate $operand $values}]
+    switch -- $kind {
+        and {return [expr {0 ni $results}]}
+        or  {return [expr {1 in $results}]}
+        xor {return [expr [join $results ^]]}
+    }
+}
+
+# An input belongs to the support when some vector of the other inputs
+# makes the output follow it. An input that the function names but cannot
+# change, as in (A & B) | (A & !B), is left out.
+proc trecs::verilog::support {tree inputs} {
+    set count [llength $inputs]
+    set support {}
+    foreach input $inputs {
+        for {set vector 0} {$vector < (1 << $count)} {incr vector} {
+            set values [dict create]
+            set bit $count
+            foreach name $inputs {
+                incr bit -1
+                dict set values $name [expr {($vector >> $bit) & 1}]
+            }
+            if {[dict get $values $input]} {
+                continue
+            }
+            set low [evaluate $tree $values]
+            dict set values $input 1
+            if {[evaluate $tree $values] != $low} {
+                lappend support $input
+                break
+            }
+        }
+    }
+    return $support
+}
+
+# path delays
+
+proc trecs::verilog::check_units {library} {
+    set path [dict get $library path]
+    if {![dict exists $library time_unit]} {
+        error "$path states no time_unit"
+    }
+    if {[dict get $library time_unit] ne "1ns"} {
+        error "$path has time_unit [dict get $library time_unit], and the path delays are written in ns"
+    }
+    if {![dict exists $library capacitive_load_unit]} {
+        error "$path states no capacitive_load_unit"
+    }
+    lassign [dict get $library capacitive_load_unit] scale unit
+    if {$scale != 1 || $unit ne "pf"} {
+        error "$path has capacitive_load_unit ($scale, $unit), and the table point is given in pF"
+    }
+}
+
+# Returns one {input output rise fall} for each input of each output's
+# support, in the order of the cell table. Several timing groups of one arc
+# (split by when or by sense) give the greatest rise and the greatest fall.
+proc trecs::verilog::arcs {cell library} {
+    variable point
+    set path [dict get $library path]
+    if {![dict exists $library cells $cell]} {
+        error "cell $cell is not in $path"
+    }
+    set trees [functions $cell]
+    lassign [pins $cell] outputs inputs
+    set pins [dict get $library cells $cell pins]
+    set arcs {}
+    foreach output $outputs {
+        if {![dict exists $pins $output]} {
+            error "cell $cell: $path has no pin $output"
+        }
+        set support [support [dict get $trees $output] $inputs]
+        set found [dict create]
+        foreach timing [dict get $pins $output timing] {
+            set line [dict get $timing line]
+            foreach input [dict get $timing related_pin] {
+                set where "cell $cell: the arc from $input to $output at $path:$line"
+                if {$input ni $inputs} {
+                    error "$where: $input is not an input of the cell"
+                }
+                if {$input ni $support} {
+                    error "$where: the function of $output does not depend on $input"
+                }
+                if {[dict get $timing timing_type] ne "combinational"} {
+                    error "$where is [dict get $timing timing_type], and only combinational arcs are written"
+                }
+                set delays {}
+                foreach table {cell_rise cell_fall} {
+                    if {![dict exists $timing tables $table]} {
+                        error "$where has no $table"
+                    }
+                    set delay [trecs::liberty::table_at [dict get $timing tables $table] $point "$where, $table,"]
+                    if {$delay <= 0} {
+                        error "$where has a $table of $delay ns at the table point, and a path delay must be positive"
+                    }
+                    lappend delays $delay
+                }
+                dict lappend found $input $delays
+            }
+        }
+        foreach input $support {
+            if {![dict exists $found $input]} {
+                error "cell $cell: $path has no arc from $input to $output"
+            }
+            set rise [tcl::mathfunc::max {*}[lmap delays [dict get $found $input] {lindex $delays 0}]]
+            set fall [tcl::mathfunc::max {*}[lmap delays [dict get $found $input] {lindex $delays 1}]]
+            lappend arcs [list $input $output $rise $fall]
+        }
+    }
+    return $arcs
+}
+
 # modules
 
-proc trecs::verilog::module {cell} {
+proc trecs::verilog::module {cell {library {}}} {
     variable supplies
     set trees [functions $cell]
     lassign [pins $cell] outputs inputs
@@ -230,6 +359,15 @@ proc trecs::verilog::module {cell} {
     foreach pin $outputs {
         lappend lines "    assign $pin = [expression [dict get $trees $pin]];"
     }
+
+    if {[llength $library]} {
+        lappend lines "" "    specify"
+        foreach arc [arcs $cell $library] {
+            lassign $arc input output rise fall
+            lappend lines "        ($input => $output) = ($rise, $fall);"
+        }
+        lappend lines "    endspecify"
+    }
     lappend lines "" "endmodule" "`endcelldefine"
     return [join $lines \n]
 }
@@ -245,27 +383,35 @@ proc trecs::verilog::port_list {ports} {
 
 # library file
 
-proc trecs::verilog::text {table {cells {}}} {
+proc trecs::verilog::text {table {cells {}} {liberty {}}} {
+    variable point
     if {[llength $cells] == 0} {
         set cells [trecs::cell_names]
     }
     if {[llength $cells] == 0} {
         error "the cell table $table holds no cells"
     }
-    set parts [list \
-        "// Generated by tcl/write_verilog.tcl from $table. Do not edit." \
-        "" \
-        "`timescale 1ns / 1ps" \
-        "`default_nettype none"]
+    if {$liberty eq ""} {
+        set library {}
+        set parts [list "// Generated by tcl/write_verilog.tcl from $table. Do not edit."]
+    } else {
+        set library [trecs::liberty::read_file $liberty]
+        check_units $library
+        lassign $point slew load
+        set parts [list \
+            "// Generated by tcl/write_verilog.tcl from $table and $liberty. Do not edit." \
+            "// Each path delay is the arc's cell_rise and cell_fall at an input slew of $slew ns and a load of $load pF."]
+    }
+    lappend parts "" "`timescale 1ns / 1ps" "`default_nettype none"
     foreach cell $cells {
-        lappend parts "" [module $cell]
+        lappend parts "" [module $cell $library]
     }
     lappend parts "" "`default_nettype wire"
     return "[join $parts \n]\n"
 }
 
-proc trecs::verilog::write {path table {cells {}}} {
-    set text [text $table $cells]
+proc trecs::verilog::write {path table {cells {}} {liberty {}}} {
+    set text [text $table $cells $liberty]
     file mkdir [file dirname $path]
     set partial $path.[pid].partial
     set channel [open $partial w]
