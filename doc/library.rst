@@ -80,6 +80,60 @@ Carry sizing
 
 Each rival's carry cell is sized before it is drawn, by a schematic sweep of its four-stage chain against the extracted chain of sky130_fd_sc_hd__maj3_1. Both chains are driven by the schematic of trecs_inv_1 from a 100 ps ramp, with 2 fF on each carry node and the driver on the measured supply. Every rival is sized by the same rule, so that the study compares topologies and not where each sweep stopped. The rule, the table of every point and the chosen widths are in reports/sizing.md, which `make sizing` writes.
 
+Characterisation
+----------------
+
+Each cell is characterised on the netlist that `signoff extract` writes, with the continuous models of libs.tech/combined, because sign-off simulates that netlist with those models to judge the Liberty views. `make char` runs char/characterise.tcl, which writes one ngspice deck for each cell, corner and related pin, and one more for each cell and corner that holds the leakage runs. Each deck's control block sweeps its whole grid, so a model set loads once per process. The decks run as single-threaded processes, as many at once as the Makefile's JOBS (the core count by default), each in its own folder under build/char/CORNER/CELL/. The device cards in every deck are written by tcl/trecs/netlist.tcl from the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - Supply
+     - Temperature
+     - Liberty
+   * - tt
+     - tt
+     - 1.80 V
+     - 25 C
+     - lib/trecs__tt_025C_1v80.lib
+   * - ss
+     - ss
+     - 1.60 V
+     - 100 C
+     - lib/trecs__ss_100C_1v60.lib
+
+The tables are 7 by 7 over input slew and output load, with the index values of the PDK's hd library for its _1 cells, so that STA treats TRECS cells and PDK cells alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - Delay
+     - 50% of the input to 50% of the output, the last output crossing
+   * - Slew
+     - 20% to 80% of the output, the last crossings
+   * - Input edge
+     - a straight ramp from rail to rail, lasting the slew divided by 0.6
+   * - Side state
+     - every state in which the related pin moves the output is run, and each table entry takes the slowest of them. The slew comes from the same run as the delay.
+   * - Pin capacitance
+     - the charge through the input's source over the run, divided by the swing, at the fastest slew and lightest load. rise_capacitance and fall_capacitance average the states of each input edge, and capacitance averages the two.
+   * - Leakage
+     - the supply power at the DC operating point of each input state, with cell_leakage_power the mean of the states
+   * - Output energy
+     - the supply energy over the run, less leakage, less C V squared of the load when the output rises, averaged over the side states
+   * - Input energy
+     - the supply energy when the pin moves and no output does, at the lightest load, averaged over such states. A cell that has no such state, such as the inverter, has no input energy table.
+   * - max_capacitance
+     - the greatest load of the index at which no output transition is slower than max_transition (1.5 ns), or the lightest load if even that is slower
+
+Transients take ngspice's adaptive step with sign-off's tolerances (klu, gear, reltol 1e-3, chgtol 1e-16, trtol 0.15). The input edge starts 20 ps after the operating point. A run lasts the ramp plus a settling time of 2 ns or of the load times 400 kOhm at tt and 800 kOhm at ss, whichever is longer, and its largest step is a fiftieth of that. Every run must end with its output within 1% of the rail, or the characteriser stops and writes no Liberty. The same holds for any error that ngspice reports.
+
+The characteriser writes its Liberty files to build/lib, and `make views` copies them to lib/. Sign-off judges the committed files, and its rebuilt check requires them to agree with the built ones.
+
 Benches to come
 ---------------
 
@@ -103,6 +157,9 @@ Views
    * - Function
      - verilog/trecs.v
      - tcl/write_verilog.tcl, from cells/library.tcl
+   * - Timing and power
+     - lib/trecs__tt_025C_1v80.lib, lib/trecs__ss_100C_1v60.lib
+     - char/characterise.tcl, from the extracted netlists
    * - Extracted netlist
      - build/extracted/CELL.spice
      - signoff extract

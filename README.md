@@ -16,9 +16,28 @@ The cell table in `cells/library.tcl` holds each cell's sites, pins, function an
 | view | file | written by |
 |---|---|---|
 | LEF | lef/trecs.lef | Magic's `lef write`, merged by tcl/write_lef.tcl |
-| Verilog | verilog/trecs.v | tcl/write_verilog.tcl, from the cell table |
+| Liberty, tt | lib/trecs__tt_025C_1v80.lib | char/characterise.tcl, from the extracted netlists |
+| Liberty, ss | lib/trecs__ss_100C_1v60.lib | char/characterise.tcl, from the extracted netlists |
+| Verilog | verilog/trecs.v | tcl/write_verilog.tcl, from the cell table and the tt Liberty |
 
-Both views are generated. `make views` copies the freshly built ones over the committed ones, and sign-off fails when the two differ. The Verilog models are function only until the Liberty views exist.
+Every view is generated. `make views` copies the freshly built ones over the committed ones, and sign-off fails when the two differ. The characteriser runs the extracted netlist of each cell with the continuous models of libs.tech/combined, one single-threaded ngspice process per cell, corner and related pin. The reference manual in doc/library.rst gives its definitions, and doc/device_models.rst the device model study.
+
+## Verilog models
+
+Each module of verilog/trecs.v assigns its outputs from the cell's function and carries a specify block with one path delay for each input on which an output depends.
+
+    specify
+        (A => Y) = (0.1385944, 0.08125678);
+    endspecify
+
+The first figure is cell_rise and the second cell_fall, in ns under the file's 1ns/1ps timescale. Every delay is read at one point of the tt tables, the fourth of seven values on each axis.
+
+| axis | index value |
+|---|---|
+| input slew | 0.1224745 ns |
+| output load | 0.0088218 pF |
+
+The load is about four inputs of drive-1 hd cells, whose median pin capacitance in the PDK's tt Liberty is 2.3 fF. Where the Liberty splits an arc into several timing groups, the path takes the greatest rise and the greatest fall among them. Icarus Verilog applies the delays only with -gspecify. Timing comes from the Liberty through STA, and the delays serve gate-level simulation.
 
 ## Tools
 
@@ -42,8 +61,11 @@ Run the tests and sign-off:
 | lef | build/lef/trecs.lef |
 | verilog | build/verilog/trecs.v |
 | extract | build/extracted/CELL.spice, by `signoff extract` |
+| char | build/lib/trecs__tt_025C_1v80.lib and build/lib/trecs__ss_100C_1v60.lib, JOBS ngspice processes at once (the core count by default) |
+| bins | reports/bins.csv, the device model study, with its decks and logs under build/bins/ |
+| ladder | checks every extracted device against the bins of both model sets |
 | sizing | reports/sizing.md, the carry sizing sweep |
-| views | the committed LEF and Verilog, from build/ |
+| views | the committed LEF, Liberty and Verilog, from build/ |
 | test | the tcltest suites, then `signoff run signoff/trecs.toml` |
 
 `.ci/run` installs what it uses, runs both commands with an empty home folder, and prints each step's time and the pending list.
