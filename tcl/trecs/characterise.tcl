@@ -505,8 +505,14 @@ proc trecs::char::characterise {cells corners jobs build} {
     set logs [trecs::spice::pool $decks $jobs]
 
     set result [dict create]
-    foreach task $tasks log $logs {
+    foreach task $tasks log $logs deck $decks {
         lassign $task kind corner cell pin plan
+        set seconds {}
+        if {[dict exists $result $corner $cell seconds]} {
+            set seconds [dict get $result $corner $cell seconds]
+        }
+        lappend seconds $trecs::spice::seconds([file normalize $deck])
+        dict set result $corner $cell seconds $seconds
         if {$kind eq "sweep"} {
             dict set result $corner $cell sweeps $pin [sweep_figures $cell $corner $pin $log $plan]
         } else {

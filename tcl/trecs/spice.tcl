@@ -86,7 +86,7 @@ proc trecs::spice::start {deck} {
         }
     }
     fconfigure $channel -blocking 0
-    return [dict create deck $deck log $log channel $channel]
+    return [dict create deck $deck log $log channel $channel started [clock milliseconds]]
 }
 
 # all jobs, logs in order
@@ -133,12 +133,16 @@ proc trecs::spice::pool {decks limit} {
 
 proc trecs::spice::close_all {jobs} {
     variable output
+    variable ended
+    variable seconds
     set logs {}
     set problems {}
     foreach job $jobs {
         set channel [dict get $job channel]
         set text $output($channel)
         unset output($channel)
+        set seconds([dict get $job deck]) [expr {($ended($channel) - [dict get $job started]) / 1000.0}]
+        unset ended($channel)
         set status 0
         fconfigure $channel -blocking 1
         if {[catch {close $channel} message options]} {
@@ -166,9 +170,11 @@ proc trecs::spice::close_all {jobs} {
 proc trecs::spice::collect {channel} {
     variable output
     variable running
+    variable ended
     append output($channel) [read $channel]
     if {[eof $channel]} {
         fileevent $channel readable {}
+        set ended($channel) [clock milliseconds]
         incr running -1
     }
 }
