@@ -49,17 +49,17 @@ Findings of the first review
      - Without a compatibility mode ngspice picks another bin for a device drawn on a bin edge than sign-off does.
      - medium
      - spice/.spiceinit holds sign-off's sky130 lines and every project run reads it through SPICE_USERINIT_DIR.
-     - tests/spice.test refuses a log without the compatibility line and runs a real deck through the driver. The device model study of step 2 records the bins.
+     - tests/spice.test and tests/bins.test refuse a log without the compatibility line, and every driver run checks for it. reports/bins.csv records the bins that ngspice chose under hsa for every extracted device in the three runs of `make bins`, and doc/device_models.rst shows nfet_01v8 at W = 1 um with and without the mode in both model sets.
    * - L3
      - The planted unit suffix in an extracted netlist is erased by the rebuild and never read by sign-off's checks.
      - medium
      - The fault is a patch to the deck writer.
-     - Not built yet. Step 2 of the plan.
+     - tests/faults/micro_suffix.patch writes one width of trecs_maj3i_1 with a 'u' in tcl/trecs/netlist.tcl, which writes the device cards of every project deck. Two fault entries plant it, micro_suffix on the continuous tt deck of the device study and micro_suffix_characterise on that cell's tt characterisation. Each must refuse to write a figure and print "could not find a valid modelname", and both pass sign-off's faults check.
    * - L4
      - A ladder fault drawn in the layout only is caught by LVS, for the wrong reason.
      - medium
      - Each ladder fault patches layout and schematic together.
-     - Not built yet. Step 2 of the plan.
+     - tests/faults/narrow_nfet.patch (W = 0.35 um) and tests/faults/short_gate.patch (L = 0.14 um) change one nfet of trecs_maj3i_1 in layout.tcl and schematic alike, are built with `make build/gds/trecs_maj3i_1.gds && signoff extract signoff/trecs.toml trecs_maj3i_1`, which passes LVS, and are caught by `tclsh char/ladder.tcl`, which names cell, device and size. Both pass sign-off's faults check. Magic names an nfet narrower than 0.42 um special_nfet_01v8, whose cards start at 0.36 um in both sets, so the ladder test also refuses any device that is not nfet_01v8 or pfet_01v8_hvt (tests/ladder.test, ladder-pdk-6 at W = 0.41 um).
    * - L5
      - As O2, found on its own.
      - high
@@ -74,7 +74,7 @@ Findings of the first review
      - Characterisation with a fixed 2 ps step would take 28 minutes on 2 cores.
      - low
      - Adaptive steps, a stop time from slew and load, one process per cell, corner and related pin.
-     - Not built yet. Step 2 of the plan.
+     - char/characterise.tcl runs each cell, corner and related pin as one ngspice process with sign-off's tolerances and a stop time from slew and load, and refuses any run whose output has not settled. Both cells at both corners took 23.8 s with 8 processes and 61.8 s with 2 processes on 2 cores (`tclsh char/characterise.tcl -jobs N`, the second under taskset). Sign-off's arcs check re-simulates the tables and passes all 64 items at tt and ss.
    * - B3
      - The energy estimate compared against C V squared instead of half of it, and summed only the wiring capacitance.
      - medium

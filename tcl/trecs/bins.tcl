@@ -642,3 +642,71 @@ proc trecs::bins::study {report args} {
     write_report $report $heading $rows
     return $times
 }
+
+# report against the model files
+
+# Every recorded bin must be a bin of the device's cards in the model files,
+# as the ladder reads them, and must hold the drawn size. A second reading of
+# the same edges, from the files instead of from ngspice's dump.
+proc trecs::bins::check_report {path sets} {
+    variable columns
+    if {![file readable $path]} {
+        error "no report at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [::read $channel] \n] \n]
+    close $channel
+    if {[string index [lindex $lines 0] 0] ne "#" || [lindex $lines 1] ne [join $columns ,]} {
+        error "$path does not begin with the generated line and the columns [join $columns ,]"
+    }
+    set problems {}
+    set rows 0
+    set ladders [dict create]
+    foreach line [lrange $lines 2 end] {
+        incr rows
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $columns]} {
+            error "$path: row '$line' has [llength $fields] fields, not [llength $columns]"
+        }
+        foreach name $columns value $fields {
+            set $name $value
+        }
+        foreach name {w_um l_um lmin_m lmax_m wmin_m wmax_m} {
+            if {![string is double -strict [set $name]]} {
+                error "$path: row '$line' gives $name as '[set $name]', not a number"
+            }
+        }
+        if {![dict exists $sets $model_set]} {
+            error "$path: row '$line' names model set '$model_set'"
+        }
+        set model sky130_fd_pr__$type
+        if {![dict exists $ladders $model_set $model]} {
+            dict set ladders $model_set $model [trecs::ladder::bins [dict get $sets $model_set] $model]
+        }
+        set recorded [lmap value [list $lmin_m $lmax_m $wmin_m $wmax_m] {trecs::ladder::um [expr {$value * 1e6}]}]
+        set found 0
+        foreach bin [dict get $ladders $model_set $model] {
+            set same 1
+            foreach edge [lrange $bin 1 4] value $recorded {
+                if {abs($edge - $value) > $trecs::ladder::tolerance} {
+                    set same 0
+                }
+            }
+            if {$same} {
+                set found 1
+                break
+            }
+        }
+        set where "$cell $device $model_set $corner"
+        if {!$found} {
+            lappend problems "$where: the bin L [join [lrange $recorded 0 1] { to }] um, W [join [lrange $recorded 2 3] { to }] um is no bin of $model in the $model_set model files"
+        } elseif {$w_um < [lindex $recorded 2] - $trecs::ladder::tolerance || $w_um > [lindex $recorded 3] + $trecs::ladder::tolerance
+                || $l_um < [lindex $recorded 0] - $trecs::ladder::tolerance || $l_um > [lindex $recorded 1] + $trecs::ladder::tolerance} {
+            lappend problems "$where: the drawn W = $w_um um, L = $l_um um lies outside its recorded bin"
+        }
+    }
+    if {$rows == 0} {
+        error "$path holds no device"
+    }
+    return $problems
+}
