@@ -536,19 +536,7 @@ proc trecs::bins::write_report {path heading rows} {
         }
         lappend lines [join $row ,]
     }
-    set folder [file dirname [file normalize $path]]
-    file mkdir $folder
-    set temporary [file join $folder .[file tail $path].[pid]]
-    try {
-        set channel [open $temporary w]
-        puts -nonewline $channel "[join $lines \n]\n"
-        close $channel
-        file rename -force $temporary $path
-    } on error {message options} {
-        catch {close $channel}
-        file delete $temporary
-        return -options $options $message
-    }
+    trecs::write_file $path "[join $lines \n]\n"
 }
 
 proc trecs::bins::relative {path} {

@@ -550,15 +550,5 @@ proc trecs::char::write_library {folder corner cells figures note} {
     set values [corner $corner]
     set name [dict get $values library]
     set text [trecs::liberty::text $name $values $slews $loads [library_figures $cells $figures] $note]
-    file mkdir $folder
-    set path [file join $folder $name.lib]
-    set partial $path.[pid].partial
-    set channel [open $partial w]
-    try {
-        puts -nonewline $channel $text
-    } finally {
-        close $channel
-    }
-    file rename -force $partial $path
-    return $path
+    return [trecs::write_file [file join $folder $name.lib] $text]
 }

@@ -197,14 +197,5 @@ proc trecs::lef::merge {out inputs} {
     }
     lappend lines "END LIBRARY"
 
-    file mkdir [file dirname $out]
-    set partial $out.[pid].partial
-    set channel [open $partial w]
-    try {
-        puts $channel [join $lines \n]
-    } finally {
-        close $channel
-    }
-    file rename -force $partial $out
-    return $out
+    return [trecs::write_file $out "[join $lines \n]\n"]
 }

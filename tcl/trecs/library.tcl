@@ -66,3 +66,20 @@ proc trecs::width {name device} {
     }
     return [dict get $widths $device]
 }
+
+# A file is written whole or not at all, so a failed run leaves the old one.
+proc trecs::write_file {path text} {
+    file mkdir [file dirname $path]
+    set partial $path.[pid].partial
+    try {
+        set channel [open $partial w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $partial $path
+    } on error {message options} {
+        catch {close $channel}
+        file delete $partial
+        return -options $options $message
+    }
+    return $path
+}

@@ -411,15 +411,5 @@ proc trecs::verilog::text {table {cells {}} {liberty {}}} {
 }
 
 proc trecs::verilog::write {path table {cells {}} {liberty {}}} {
-    set text [text $table $cells $liberty]
-    file mkdir [file dirname $path]
-    set partial $path.[pid].partial
-    set channel [open $partial w]
-    try {
-        puts -nonewline $channel $text
-    } finally {
-        close $channel
-    }
-    file rename -force $partial $path
-    return $path
+    return [trecs::write_file $path [text $table $cells $liberty]]
 }
