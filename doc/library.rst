@@ -26,7 +26,7 @@ Every cell is one unithd row high and a whole number of sites wide.
    * - Taps
      - none inside a cell. A block places sky130_fd_sc_hd__tapvpwrvgnd_1.
    * - Devices
-     - sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, L = 0.15 um, W at least 0.42 um
+     - sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, L = 0.15 um, W at least 0.42 um. `make ladder` checks every extracted device against the bins of both model sets of the PDK.
    * - Pins
      - li1, with the PDK's pin names. Each signal pin holds a whole mcon centred on a crossing of the sky130hd platform's metal1 tracks, which lie at 0.17 um plus multiples of 0.34 um in both directions. tests/pins.test checks this on lef/trecs.lef.
 
@@ -154,9 +154,9 @@ Views
    * - Abstract
      - lef/trecs.lef
      - Magic's lef write, merged by tcl/write_lef.tcl
-   * - Function
+   * - Function and delays
      - verilog/trecs.v
-     - tcl/write_verilog.tcl, from cells/library.tcl
+     - tcl/write_verilog.tcl, from cells/library.tcl and the tt Liberty
    * - Timing and power
      - lib/trecs__tt_025C_1v80.lib, lib/trecs__ss_100C_1v60.lib
      - char/characterise.tcl, from the extracted netlists

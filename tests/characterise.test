@@ -263,6 +263,27 @@ namespace eval ::trecs::test::characterise {
         trecs::liberty::when {A 0 B 1 C 0}
     } -result {!A&B&!C}
 
+    # entry script
+    proc characterise {args} {
+        variable root
+        set folder [file join $root build tests characterise lib]
+        file delete -force $folder
+        set status [catch {exec tclsh [file join $root char characterise.tcl] {*}$args $folder 2>@1} output]
+        list $status [file exists $folder] [lindex [lsearch -all -inline [split $output \n] characterise:*] end]
+    }
+
+    test char-entry-1 {an unknown corner writes no Liberty} -body {
+        characterise -cells trecs_inv_1 -corners nokit
+    } -result {1 0 {characterise: no Liberty written}}
+
+    test char-entry-2 {a process limit of zero writes no Liberty} -body {
+        characterise -cells trecs_inv_1 -corners tt -jobs 0
+    } -result {1 0 {characterise: no Liberty written}}
+
+    test char-entry-3 {a cell outside the table writes no Liberty} -body {
+        characterise -cells trecs_nand9_1 -corners tt
+    } -result {1 0 {characterise: no Liberty written}}
+
     # process pool
     test char-pool-1 {a pool of no processes fails} -body {
         trecs::spice::pool {} 0
