@@ -13,7 +13,8 @@ namespace eval trecs::char {
     variable middle 0.5
     variable max_transition 1.5
 
-    # Sign-off's transient tolerances. Its abstol follows the lightest load.
+    # Sign-off's transient tolerances, with a fixed abstol where sign-off
+    # scales its own to the lightest load.
     variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-10"
 
     # The input edge starts after the operating point, and the run lasts until
@@ -124,6 +125,8 @@ proc trecs::char::sense {edges} {
 
 # decks
 
+# Each well shares its rail's source, so that one source carries all the
+# supply current.
 proc trecs::char::node {port} {
     switch -- [string toupper $port] {
         VPWR - VPB {
@@ -408,7 +411,6 @@ proc trecs::char::sweep_figures {cell corner pin text plan} {
     # pin capacitance at the fastest edge and lightest load
     foreach rising {1 0} {
         set charges {}
-        set quiet {}
         foreach run $runs {
             if {[dict get $run rising] != $rising} {
                 continue
@@ -460,7 +462,8 @@ proc trecs::char::max_capacitance {sweeps output} {
     variable max_transition
     set limit [expr {$max_transition * 1e-9}]
     set chosen [lindex $loads 0]
-    foreach load $loads column [lsearch -all [lrepeat [llength $loads] x] x] {
+    for {set column 0} {$column < [llength $loads]} {incr column} {
+        set load [lindex $loads $column]
         set worst 0.0
         dict for {pin sweep} $sweeps {
             if {![dict exists $sweep outputs $output]} {

@@ -1,5 +1,4 @@
 namespace eval trecs::liberty {
-    variable site_area [expr {0.46 * 2.72}]
     variable pg_pins {
         VGND {pg_type primary_ground related_bias_pin VNB}
         VNB {pg_type pwell physical_connection device_layer}
@@ -64,7 +63,6 @@ proc trecs::liberty::when {state} {
 # The library of one corner. Figures come in seconds, farads, joules and
 # watts and are written in the units the header states.
 proc trecs::liberty::text {name corner slews loads figures {note {}}} {
-    variable site_area
     variable pg_pins
     lassign {1e9 1e12 1e12 1e9} ns pf pj nw
     set vdd [dict get $corner vdd]
@@ -150,7 +148,8 @@ proc trecs::liberty::text {name corner slews loads figures {note {}}} {
             set total [expr {$total + [lindex $entry 1]}]
         }
         set states [llength [dict get $data leakage]]
-        lappend lines "        area : [number [expr {[dict get $data sites] * $site_area}]];"
+        set area [expr {[dict get $data sites] * $trecs::paint::site_um * $trecs::paint::height_um}]
+        lappend lines "        area : [number $area];"
         lappend lines "        cell_footprint : \"[regsub {_[0-9]+$} $cell {}]\";"
         lappend lines "        cell_leakage_power : [number [expr {$total / $states * $nw}]];"
         foreach entry [dict get $data leakage] {
