@@ -69,14 +69,7 @@ proc trecs::bins::model_library {models} {
             return [trecs::spice::model_library]
         }
         binned {
-            if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
-                error "PDK_ROOT is not set, so the sky130 models can't be found"
-            }
-            set path [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]
-            if {![file readable $path]} {
-                error "no model library at $path"
-            }
-            return $path
+            return [trecs::spice::model_library ngspice]
         }
         default {
             error "no model set $models: the sets are continuous and binned"

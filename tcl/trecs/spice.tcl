@@ -18,11 +18,13 @@ proc trecs::spice::userinit_dir {} {
     return [file join $::trecs::root spice]
 }
 
-proc trecs::spice::model_library {} {
+# The continuous models in libs.tech/combined are the ones that sign-off
+# simulates. The binned ones in libs.tech/ngspice serve the device study.
+proc trecs::spice::model_library {{folder combined}} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
         error "PDK_ROOT is not set, so the sky130 models can't be found"
     }
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech $folder sky130.lib.spice]
     if {![file readable $path]} {
         error "no model library at $path"
     }
