@@ -104,7 +104,7 @@ Each cell is characterised on the netlist that `signoff extract` writes, with th
      - 100 C
      - lib/trecs__ss_100C_1v60.lib
 
-The tables are 7 by 7 over input slew and output load, with the index values of the PDK's hd library for its _1 cells, so that STA treats TRECS cells and PDK cells alike.
+The tables are 7 by 7 over input slew and output load. The slew index, 0.01 to 1.5 ns, is the one that nearly every table of the PDK's hd library uses. Each hd cell has a load index of its own, and TRECS takes that of sky130_fd_sc_hd__maj3_1, the study's reference, from 0.0005 to 0.1556 pF, for every cell. STA therefore reads TRECS tables over the same ranges as those of the PDK's cells of drive 1.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,5 @@
 namespace eval trecs::char {
-    # the hd library's index values for its _1 cells, in ns and pF
+    # the hd library's slew index and the load index of its maj3_1, in ns and pF
     variable slews {0.01 0.0230506 0.0531329 0.1224745 0.2823108 0.6507428 1.5}
     variable loads {0.0005 0.0013017 0.0033887 0.0088218 0.0229662 0.0597886 0.1556496}
 
