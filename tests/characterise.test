@@ -81,7 +81,7 @@ namespace eval ::trecs::test::characterise {
     } -result {positive_unate negative_unate}
 
     test char-logic-5 {an unknown function node fails} -body {
-        trecs::char::evaluate {nand {name A} {name B}} {A 1 B 1}
+        trecs::verilog::evaluate {nand {name A} {name B}} {A 1 B 1}
     } -returnCodes error -result {unknown function node nand}
 
     test char-logic-6 {states count up with the first input highest} -body {

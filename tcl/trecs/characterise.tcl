@@ -38,40 +38,6 @@ proc trecs::char::corner {name} {
 
 # logic
 
-proc trecs::char::evaluate {tree values} {
-    set operands [lrange $tree 1 end]
-    switch -- [lindex $tree 0] {
-        name {
-            return [dict get $values [lindex $tree 1]]
-        }
-        not {
-            return [expr {![evaluate [lindex $tree 1] $values]}]
-        }
-        and {
-            set result 1
-            foreach operand $operands {
-                set result [expr {$result && [evaluate $operand $values]}]
-            }
-            return $result
-        }
-        or {
-            set result 0
-            foreach operand $operands {
-                set result [expr {$result || [evaluate $operand $values]}]
-            }
-            return $result
-        }
-        xor {
-            set result 0
-            foreach operand $operands {
-                set result [expr {$result ^ [evaluate $operand $values]}]
-            }
-            return $result
-        }
-    }
-    error "unknown function node [lindex $tree 0]"
-}
-
 # Every assignment of the inputs, each as a dict of input and level.
 proc trecs::char::states {inputs} {
     set sides $inputs
@@ -99,8 +65,8 @@ proc trecs::char::arcs {cell pin} {
     foreach state [states [lsearch -all -inline -not -exact $inputs $pin]] {
         set moved 0
         dict for {output tree} $trees {
-            set low [evaluate $tree [dict replace $state $pin 0]]
-            set high [evaluate $tree [dict replace $state $pin 1]]
+            set low [trecs::verilog::evaluate $tree [dict replace $state $pin 0]]
+            set high [trecs::verilog::evaluate $tree [dict replace $state $pin 1]]
             if {$low != $high} {
                 lappend moving [list $output $state $high]
                 set moved 1
@@ -340,7 +306,7 @@ proc trecs::char::sweep_figures {cell corner pin text plan} {
         set run [dict create kind $kind output $output rising $rising slew $slew load $load \
             input [expr {abs([dict get $values input_$number]) / $vdd}]]
         if {$kind eq "moving"} {
-            set high [evaluate [dict get [trecs::verilog::functions $cell] $output] [dict replace $state $pin 1]]
+            set high [trecs::verilog::evaluate [dict get [trecs::verilog::functions $cell] $output] [dict replace $state $pin 1]]
             set edge [expr {$rising ? $high : !$high}]
             set rail [expr {$edge ? $vdd : 0.0}]
             set final [dict get $values final_$number]

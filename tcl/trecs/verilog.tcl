@@ -215,6 +215,7 @@ proc trecs::verilog::evaluate {tree values} {
         or  {return [expr {1 in $results}]}
         xor {return [expr [join $results ^]]}
     }
+    error "unknown function node $kind"
 }
 
 # An input belongs to the support when some vector of the other inputs
