@@ -40,14 +40,13 @@ proc trecs::char::corner {name} {
 
 # Every assignment of the inputs, each as a dict of input and level.
 proc trecs::char::states {inputs} {
-    set sides $inputs
     set states {}
-    for {set code 0} {$code < (1 << [llength $sides])} {incr code} {
+    for {set code 0} {$code < (1 << [llength $inputs])} {incr code} {
         set state [dict create]
-        set bit [llength $sides]
-        foreach side $sides {
+        set bit [llength $inputs]
+        foreach input $inputs {
             incr bit -1
-            dict set state $side [expr {($code >> $bit) & 1}]
+            dict set state $input [expr {($code >> $bit) & 1}]
         }
         lappend states $state
     }
