@@ -154,10 +154,7 @@ proc trecs::bins::read_log {path} {
     if {![file isfile $path]} {
         error "no ngspice log at $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [trecs::read_file $path]
 }
 
 proc trecs::bins::value {token role where} {
@@ -634,9 +631,7 @@ proc trecs::bins::check_report {path sets} {
     if {![file readable $path]} {
         error "no report at $path"
     }
-    set channel [open $path r]
-    set lines [split [string trimright [::read $channel] \n] \n]
-    close $channel
+    set lines [split [string trimright [trecs::read_file $path] \n] \n]
     if {[string index [lindex $lines 0] 0] ne "#" || [lindex $lines 1] ne [join $columns ,]} {
         error "$path does not begin with the generated line and the columns [join $columns ,]"
     }

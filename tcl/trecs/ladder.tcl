@@ -39,9 +39,7 @@ proc trecs::ladder::statements {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "no model file at $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [trecs::read_file $path]
 
     set result {}
     set current {}

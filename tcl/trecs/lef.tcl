@@ -13,9 +13,7 @@ proc trecs::lef::read {path} {
     if {![file isfile $path]} {
         error "LEF $path does not exist"
     }
-    set channel [open $path r]
-    set lines [split [::read $channel] \n]
-    close $channel
+    set lines [split [trecs::read_file $path] \n]
 
     set header {}
     set header_lines {}

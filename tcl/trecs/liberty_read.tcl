@@ -14,13 +14,7 @@ proc trecs::liberty::read_file {path} {
     if {![file isfile $path]} {
         error "Liberty file $path does not exist"
     }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
-    return [read_text $text $path]
+    return [read_text [trecs::read_file $path] $path]
 }
 
 proc trecs::liberty::read_text {text path} {

@@ -67,6 +67,15 @@ proc trecs::width {name device} {
     return [dict get $widths $device]
 }
 
+proc trecs::read_file {path} {
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
 # A file is written whole or not at all, so a failed run leaves the old one.
 proc trecs::write_file {path text} {
     file mkdir [file dirname $path]

@@ -33,9 +33,7 @@ proc trecs::netlist::read {path cell} {
     if {![file readable $path]} {
         error "no netlist of $cell at $path"
     }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [trecs::read_file $path]
 
     set inside 0
     set found 0

@@ -39,9 +39,7 @@ proc trecs::spice::models {corner} {
 # card can't instantiate ("could not find a valid modelname"), so the kit
 # devices of a hand schematic are written as X cards, as sign-off does.
 proc trecs::spice::schematic {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [trecs::read_file $path]
     set lines {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*m\S*\s.*\msky130_fd_pr__} $line]} {
