@@ -195,14 +195,17 @@ proc trecs::liberty::text {name corner slews loads figures {note {}}} {
 
         # outputs
         foreach output [dict get $data outputs] {
+            set related {}
+            foreach pin [dict get $data inputs] {
+                if {[dict exists $data sweeps $pin outputs $output]} {
+                    lappend related $pin
+                }
+            }
             lappend lines "        pin (\"$output\") \{" \
                 "            direction : \"output\";" \
                 "            function : \"[dict get $data function $output]\";"
-            foreach pin [dict get $data inputs] {
+            foreach pin $related {
                 set sweep [dict get $data sweeps $pin]
-                if {![dict exists $sweep outputs $output]} {
-                    continue
-                }
                 lappend lines "            internal_power () \{"
                 foreach edge {fall rise} {
                     lappend lines {*}[table "                " ${edge}_power power_outputs_1 $slew_index $load_index \
@@ -215,12 +218,8 @@ proc trecs::liberty::text {name corner slews loads figures {note {}}} {
                 "            power_down_function : \"(!VPWR + VGND)\";" \
                 "            related_ground_pin : \"VGND\";" \
                 "            related_power_pin : \"VPWR\";"
-            foreach pin [dict get $data inputs] {
-                set sweep [dict get $data sweeps $pin]
-                if {![dict exists $sweep outputs $output]} {
-                    continue
-                }
-                set arc [dict get $sweep outputs $output]
+            foreach pin $related {
+                set arc [dict get $data sweeps $pin outputs $output]
                 lappend lines "            timing () \{"
                 foreach {kind edge key} {cell_fall fall delay cell_rise rise delay fall_transition fall slew rise_transition rise slew} {
                     lappend lines {*}[table "                " $kind del_1_7_7 $slew_index $load_index \
