@@ -10,6 +10,22 @@ trecs::cell trecs_inv_1 {
     widths   {nfet 0.65 pfet 1.0}
 }
 
+trecs::cell trecs_xor2_1 {
+    sites    7
+    inputs   {A B}
+    outputs  {X}
+    function {X {A^B}}
+    widths   {nfet 0.42 pfet 0.64}
+}
+
+trecs::cell trecs_ha_1 {
+    sites    12
+    inputs   {A B}
+    outputs  {COUT SUM}
+    function {COUT {A&B} SUM {A^B}}
+    widths   {nfet 0.42 pfet 0.64}
+}
+
 trecs::cell trecs_maj3i_1 {
     sites    7
     inputs   {A B C}

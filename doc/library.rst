@@ -118,13 +118,13 @@ The tables are 7 by 7 over input slew and output load. The slew index, 0.01 to 1
    * - Input edge
      - a straight ramp from rail to rail, lasting the slew divided by 0.6
    * - Side state
-     - every state in which the related pin moves the output is run, and each table entry takes the slowest of them. The slew comes from the same run as the delay.
+     - every state in which the related pin moves the output is run, and each table entry takes the slowest of them. The slew comes from the same run as the delay. One run measures every output that its state lets the pin move.
    * - Pin capacitance
      - the charge through the input's source over the run, divided by the swing, at the fastest slew and lightest load. rise_capacitance and fall_capacitance average the states of each input edge, and capacitance averages the two.
    * - Leakage
      - the supply power at the DC operating point of each input state, with cell_leakage_power the mean of the states
    * - Output energy
-     - the supply energy over the run, less leakage, less C V squared of the load when the output rises, averaged over the side states
+     - the supply energy over the run, less leakage, less C V squared of each load that rises, averaged over the side states. Where one input edge moves several outputs, as in trecs_ha_1, the energy of the run is shared evenly among them, so that a power tool that adds up the arcs of one event counts its energy once.
    * - Input energy
      - the supply energy when the pin moves and no output does, at the lightest load, averaged over such states. A cell that has no such state, such as the inverter, has no input energy table.
    * - max_capacitance

@@ -18,19 +18,21 @@ namespace eval ::trecs::test::characterise {
         variable vdd
         set lines [list "Note: Compatibility modes selected: hs a" ""]
         foreach entry $plan {
-            lassign $entry number kind output state rising slew load
+            lassign $entry number kind state rising slew load movers
             set values [dict create charge -1e-15 before -1e-12 after -1e-12 input 4.5e-15]
-            if {$kind eq "moving"} {
-                set edge [expr {!$rising}]
-                dict set values delay [expr {100e-12 + $slew * 1e-10 + $load * 1e-8}]
-                dict set values slew [expr {80e-12 + $load * 1e-8}]
-                dict set values final [expr {$edge ? $vdd : 0.0}]
+            dict for {output high} $movers {
+                set out [trecs::char::node $output]
+                set edge [expr {$rising ? $high : !$high}]
+                dict set values delay_$out [expr {100e-12 + $slew * 1e-10 + $load * 1e-8}]
+                dict set values slew_$out [expr {80e-12 + $load * 1e-8}]
+                dict set values final_$out [expr {$edge ? $vdd : 0.0}]
             }
             if {[dict exists $changes $number]} {
                 set values [dict merge $values [dict get $changes $number]]
             }
             dict for {name value} $values {
-                lappend lines "${name}_$number = $value"
+                set parts [split $name _]
+                lappend lines "[join [linsert $parts 1 $number] _] = $value"
             }
         }
         lappend lines "ngspice-45 done"
@@ -43,7 +45,7 @@ namespace eval ::trecs::test::characterise {
 
     proc run_number {plan kind state rising slew load} {
         foreach entry $plan {
-            lassign $entry number each - each_state each_rising each_slew each_load
+            lassign $entry number each each_state each_rising each_slew each_load
             if {$each eq $kind && $each_state eq $state && $each_rising == $rising
                     && $each_slew == $slew && $each_load == $load} {
                 return $number
@@ -62,11 +64,11 @@ namespace eval ::trecs::test::characterise {
     # logic
     test char-logic-1 {the mirror's A moves Y against it in two side states and is quiet in two} -body {
         trecs::char::arcs trecs_maj3i_1 A
-    } -result {moving {{Y {B 0 C 1} 0} {Y {B 1 C 0} 0}} quiet {{B 0 C 0} {B 1 C 1}}}
+    } -result {moving {{{B 0 C 1} {Y 0}} {{B 1 C 0} {Y 0}}} quiet {{B 0 C 0} {B 1 C 1}}}
 
     test char-logic-2 {the inverter has one state and no quiet one} -body {
         trecs::char::arcs trecs_inv_1 A
-    } -result {moving {{Y {} 0}} quiet {}}
+    } -result {moving {{{} {Y 0}}} quiet {}}
 
     test char-logic-3 {an exclusive or is moved both ways} -setup {
         probe_table trecs_probe_1 {sites 3 inputs {A B} outputs {X} function {X {A^B}} widths {nfet 0.42}}
@@ -74,7 +76,11 @@ namespace eval ::trecs::test::characterise {
         list [trecs::char::arcs trecs_probe_1 A] [trecs::char::sense {1 0}] [trecs::char::sense {0 1}]
     } -cleanup {
         trecs::load_library
-    } -result {{moving {{X {B 0} 1} {X {B 1} 0}} quiet {}} non_unate non_unate}
+    } -result {{moving {{{B 0} {X 1}} {{B 1} {X 0}}} quiet {}} non_unate non_unate}
+
+    test char-logic-7 {one input edge of the half adder moves both outputs in one side state} -body {
+        trecs::char::arcs trecs_ha_1 A
+    } -result {moving {{{B 0} {SUM 1}} {{B 1} {COUT 1 SUM 0}}} quiet {}}
 
     test char-logic-4 {one sense throughout is unate} -body {
         list [trecs::char::sense {1 1}] [trecs::char::sense {0 0 0}]
@@ -96,6 +102,13 @@ namespace eval ::trecs::test::characterise {
             [regexp {w=[0-9.]+u} $text] \
             [llength [regexp -all -inline -line {^tran } $text]]
     } -result {1 1 0 224}
+
+    test char-deck-4 {a state that moves two outputs is run once and measures both} -body {
+        set text [lindex [trecs::char::sweep_deck trecs_ha_1 tt A] 0]
+        list [llength [regexp -all -inline -line {^tran } $text]] \
+            [llength [regexp -all -inline -line {^meas tran delay_\d+_cout } $text]] \
+            [llength [regexp -all -inline -line {^meas tran delay_\d+_sum } $text]]
+    } -result {196 98 196}
 
     test char-deck-2 {an unknown corner fails} -body {
         trecs::char::sweep_deck trecs_inv_1 ff A
@@ -121,7 +134,7 @@ namespace eval ::trecs::test::characterise {
         set plan [plan_of trecs_maj3i_1 A]
         set slow [run_number $plan moving {B 0 C 1} 0 [lindex $slews 2] [lindex $loads 3]]
         set figures [trecs::char::sweep_figures trecs_maj3i_1 tt A \
-            [log_of $plan [dict create $slow {delay 900e-12 slew 700e-12}]] $plan]
+            [log_of $plan [dict create $slow {delay_y 900e-12 slew_y 700e-12}]] $plan]
         list [lindex [dict get $figures outputs Y rise delay] 2 3] [lindex [dict get $figures outputs Y rise slew] 2 3]
     } -result {9e-10 7e-10}
 
@@ -131,7 +144,7 @@ namespace eval ::trecs::test::characterise {
         set plan [plan_of trecs_maj3i_1 A]
         set slow [run_number $plan moving {B 1 C 0} 0 [lindex $slews 2] [lindex $loads 3]]
         set figures [trecs::char::sweep_figures trecs_maj3i_1 tt A \
-            [log_of $plan [dict create $slow {delay 900e-12 slew 700e-12}]] $plan]
+            [log_of $plan [dict create $slow {delay_y 900e-12 slew_y 700e-12}]] $plan]
         list [lindex [dict get $figures outputs Y rise delay] 2 3] [lindex [dict get $figures outputs Y rise slew] 2 3]
     } -result {9e-10 7e-10}
 
@@ -140,7 +153,7 @@ namespace eval ::trecs::test::characterise {
         variable loads
         set plan [plan_of trecs_inv_1 A]
         set number [run_number $plan moving {} 0 [lindex $slews 0] [lindex $loads 0]]
-        set figures [trecs::char::sweep_figures trecs_inv_1 tt A [log_of $plan [dict create $number {final 1.7821}]] $plan]
+        set figures [trecs::char::sweep_figures trecs_inv_1 tt A [log_of $plan [dict create $number {final_y 1.7821}]] $plan]
         dict get $figures outputs Y sense
     } -result {negative_unate}
 
@@ -149,19 +162,19 @@ namespace eval ::trecs::test::characterise {
         variable loads
         set plan [plan_of trecs_inv_1 A]
         set number [run_number $plan moving {} 0 [lindex $slews 0] [lindex $loads 0]]
-        trecs::char::sweep_figures trecs_inv_1 tt A [log_of $plan [dict create $number {final 1.7819}]] $plan
+        trecs::char::sweep_figures trecs_inv_1 tt A [log_of $plan [dict create $number {final_y 1.7819}]] $plan
     } -returnCodes error -match glob -result {trecs_inv_1 tt: Y ended at 1.7819 V, not within 1.0% of 1.8 V, in run * so the run was too short to settle}
 
     test char-figures-6 {a missing measure fails} -body {
         set plan [plan_of trecs_inv_1 A]
-        set text [regsub -line {^slew_5 = .*$} [log_of $plan] {}]
+        set text [regsub -line {^slew_5_y = .*$} [log_of $plan] {}]
         trecs::char::sweep_figures trecs_inv_1 tt A $text $plan
-    } -returnCodes error -result {measure slew_5 is missing}
+    } -returnCodes error -result {measure slew_5_y is missing}
 
     test char-figures-7 {a garbled measure fails} -body {
         set plan [plan_of trecs_inv_1 A]
-        trecs::char::sweep_figures trecs_inv_1 tt A [log_of $plan {7 {delay 1.2e-1x}}] $plan
-    } -returnCodes error -result {measure delay_7 is not a number: '1.2e-1x'}
+        trecs::char::sweep_figures trecs_inv_1 tt A [log_of $plan {7 {delay_y 1.2e-1x}}] $plan
+    } -returnCodes error -result {measure delay_7_y is not a number: '1.2e-1x'}
 
     test char-figures-8 {a log without the compatibility mode fails} -body {
         set plan [plan_of trecs_inv_1 A]
@@ -191,6 +204,25 @@ namespace eval ::trecs::test::characterise {
         list [format %.4g [lindex [dict get $figures outputs Y rise energy] 3 3]] \
             [format %.4g [lindex [dict get $figures outputs Y fall energy] 3 3]]
     } -result {3.6e-15 1.8e-15}
+
+    # With B high, A rising lifts COUT and drops SUM, and A falling does the
+    # reverse. Each run draws 2 fJ of charge beyond the rising load, 3.6 fJ
+    # at 1.8 V, which the two outputs share.
+    test char-figures-11 {energy of a run that moves two outputs is shared and leaves out the rising load} -body {
+        variable slews
+        set plan [plan_of trecs_ha_1 A]
+        set load 0.0088218
+        set slew [lindex $slews 3]
+        set changes [dict create]
+        foreach rising {1 0} {
+            set number [run_number $plan moving {B 1} $rising $slew $load]
+            dict set changes $number [list charge [expr {-($load * 1e-12 * 1.8 + 2e-15)}] before 0 after 0]
+        }
+        set figures [trecs::char::sweep_figures trecs_ha_1 tt A [log_of $plan $changes] $plan]
+        list [format %.4g [lindex [dict get $figures outputs COUT rise energy] 3 3]] \
+            [format %.4g [lindex [dict get $figures outputs COUT fall energy] 3 3]] \
+            [dict get $figures outputs COUT sense] [dict get $figures outputs SUM sense]
+    } -result {1.8e-15 1.8e-15 positive_unate non_unate}
 
     test char-figures-10 {pin capacitance is the input's charge over the swing} -body {
         set plan [plan_of trecs_inv_1 A]

@@ -266,19 +266,19 @@ namespace eval ::trecs::test::ladder {
 
     test ladder-pdk-3 {the committed cells lie on both ladders of the PDK} -body {
         ladder
-    } -result {0 {ladder: all 12 devices in 2 cells on the binned and continuous ladders}}
+    } -result {0 {ladder: all 36 devices in 4 cells on the binned and continuous ladders}}
 
     test ladder-pdk-4 {an nfet of trecs_maj3i_1 at W = 0.35 um fails against the PDK} -body {
         ladder -netlists [file join $cases narrow]
     } -result {1 {trecs_maj3i_1 X0 (Y C nx) sky130_fd_pr__special_nfet_01v8: W = 0.35 um, L = 0.15 um is no device of the library, which draws only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt
 trecs_maj3i_1 X0 (Y C nx) sky130_fd_pr__special_nfet_01v8: W = 0.35 um is off the binned ladder, whose least W is 0.36 um
 trecs_maj3i_1 X0 (Y C nx) sky130_fd_pr__special_nfet_01v8: W = 0.35 um is off the continuous ladder, whose least W is 0.36 um
-ladder: 1 of 12 devices in 2 cells off a ladder}}
+ladder: 1 of 36 devices in 4 cells off a ladder}}
 
     test ladder-pdk-6 {an nfet of trecs_maj3i_1 at W = 0.41 um, named special by Magic, fails as no device of the library} -body {
         ladder -netlists [file join $cases narrow_0p41]
     } -result {1 {trecs_maj3i_1 X0 (Y C nx) sky130_fd_pr__special_nfet_01v8: W = 0.41 um, L = 0.15 um is no device of the library, which draws only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt
-ladder: 1 of 12 devices in 2 cells off a ladder}}
+ladder: 1 of 36 devices in 4 cells off a ladder}}
 
     # The continuous set takes the special nfet from the kit's binned cards,
     # whose least W is 0.36 um, so its ladder passes it below 0.42 um and the

@@ -29,9 +29,9 @@ proc table {args} {
 
 # table
 
-test library-1.1 {the committed table loads both cells} -body {
+test library-1.1 {the committed table loads every cell} -body {
     trecs::load_library
-} -result {trecs_inv_1 trecs_maj3i_1}
+} -result {trecs_inv_1 trecs_xor2_1 trecs_ha_1 trecs_maj3i_1}
 
 test library-1.2 {a table file read by path} -body {
     trecs::load_library $cases/library.tcl

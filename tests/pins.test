@@ -13,7 +13,7 @@ test pins-1.1 {every signal pin of the committed library offers a track crossing
         lappend pins [join [lrange $row 0 1] /]
     }
     set pins
-} -result {trecs_inv_1/A trecs_inv_1/Y trecs_maj3i_1/A trecs_maj3i_1/B trecs_maj3i_1/C trecs_maj3i_1/Y}
+} -result {trecs_inv_1/A trecs_inv_1/Y trecs_xor2_1/A trecs_xor2_1/B trecs_xor2_1/X trecs_ha_1/A trecs_ha_1/B trecs_ha_1/COUT trecs_ha_1/SUM trecs_maj3i_1/A trecs_maj3i_1/B trecs_maj3i_1/C trecs_maj3i_1/Y}
 
 test pins-1.2 {a missing LEF fails} -body {
     trecs::pins::check $cases/absent.lef

@@ -126,7 +126,8 @@ proc simulated {verilog cells powered {flags {}}} {
 }
 
 proc mismatches {verilog powered {flags {}}} {
-    set cells [trecs::cell_names]
+    set cells [regexp -all -inline -line {^module\s+(\w+)} [contents $verilog]]
+    set cells [lmap {line cell} $cells {set cell}]
     set ones [simulated $verilog $cells $powered $flags]
     set wrong {}
     foreach cell $cells {
@@ -155,7 +156,8 @@ proc library {} {
     return [trecs::verilog::write $::scratch/trecs.v cells/library.tcl]
 }
 
-proc timed {{liberty tests/cases/liberty/good.lib} {cells {}}} {
+# good.lib holds the arcs of trecs_inv_1 and trecs_maj3i_1 only.
+proc timed {{liberty tests/cases/liberty/good.lib} {cells {trecs_inv_1 trecs_maj3i_1}}} {
     trecs::load_library
     return [trecs::verilog::write $::scratch/timed.v cells/library.tcl $cells $liberty]
 }
@@ -475,10 +477,10 @@ test verilog-5.9 {without -gspecify iverilog leaves the delays out, as in a func
 } -result {{middle 0 1} {out 0 0} {middle 1000 0} {out 1000 1} {middle 3000 1} {out 3000 0}}
 
 test verilog-5.10 {write_verilog.tcl with a Liberty writes the same file as the writer} -setup {
-    set path [timed]
+    set path [timed lib/trecs__tt_025C_1v80.lib {}]
     file delete $scratch/script_timed.v
 } -body {
-    run tclsh tcl/write_verilog.tcl $scratch/script_timed.v tests/cases/liberty/good.lib
+    run tclsh tcl/write_verilog.tcl $scratch/script_timed.v lib/trecs__tt_025C_1v80.lib
     expr {[contents $scratch/script_timed.v] eq [contents $path]}
 } -result 1
 
@@ -506,6 +508,12 @@ test verilog-6.1 {the point is found by value where it is row 3 and column 2 of 
 } -body {
     paths $path
 } -result {{(A => Y) = (0.1132, 0.1232);}}
+
+test verilog-6.4 {each output of the half adder has a path from each input, at row 3 and column 2} -setup {
+    set path [timed tests/cases/liberty/ha.lib trecs_ha_1]
+} -body {
+    paths $path
+} -result {{(A => COUT) = (0.1132, 0.1232);} {(B => COUT) = (0.2132, 0.2232);} {(A => SUM) = (0.3132, 0.3232);} {(B => SUM) = (0.4132, 0.4232);}}
 
 # In worst.lib the A arc gives its greater rise in its first timing group
 # and its greater fall in its second, and the B arc the other way round.
@@ -561,7 +569,7 @@ test verilog-6.12 {the units of the project's Liberty pass} -body {
 # refused Liberty
 
 foreach {number file cells message} {
-    1  inv.lib            {}             {cell trecs_maj3i_1 is not in tests/cases/liberty/inv.lib}
+    1  inv.lib            {}             {cell trecs_xor2_1 is not in tests/cases/liberty/inv.lib}
     2  missing_arc.lib    trecs_maj3i_1  {cell trecs_maj3i_1: tests/cases/liberty/missing_arc.lib has no arc from C to Y}
     3  stray_arc.lib      trecs_inv_1    {cell trecs_inv_1: the arc from B to Y at tests/cases/liberty/stray_arc.lib:36: B is not an input of the cell}
     4  sequential_arc.lib trecs_inv_1    {cell trecs_inv_1: the arc from A to Y at tests/cases/liberty/sequential_arc.lib:19 is rising_edge, and only combinational arcs are written}

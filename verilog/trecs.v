@@ -44,6 +44,98 @@ endmodule
 `endcelldefine
 
 `celldefine
+module trecs_xor2_1 (
+`ifdef USE_POWER_PINS
+    X,
+    A,
+    B,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`else
+    X,
+    A,
+    B
+`endif
+);
+
+    output X;
+    input  A;
+    input  B;
+
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    assign X = A ^ B;
+
+    specify
+        (A => X) = (0.3572805, 0.2628718);
+        (B => X) = (0.3475426, 0.2493685);
+    endspecify
+
+endmodule
+`endcelldefine
+
+`celldefine
+module trecs_ha_1 (
+`ifdef USE_POWER_PINS
+    COUT,
+    SUM,
+    A,
+    B,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`else
+    COUT,
+    SUM,
+    A,
+    B
+`endif
+);
+
+    output COUT;
+    output SUM;
+    input  A;
+    input  B;
+
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    assign COUT = A & B;
+    assign SUM = A ^ B;
+
+    specify
+        (A => COUT) = (0.2542006, 0.2310709);
+        (B => COUT) = (0.255191, 0.2187552);
+        (A => SUM) = (0.345242, 0.2842843);
+        (B => SUM) = (0.3444373, 0.2710815);
+    endspecify
+
+endmodule
+`endcelldefine
+
+`celldefine
 module trecs_maj3i_1 (
 `ifdef USE_POWER_PINS
     Y,

@@ -53,25 +53,26 @@ proc trecs::char::states {inputs} {
     return $states
 }
 
-# For each output and each side state in which pin moves it, the output's
-# edge when pin rises (1 rise, 0 fall). States in which no output moves
-# are kept apart as quiet.
+# For each side state in which pin moves an output, the outputs it moves,
+# each with its level when pin is high. States in which no output moves are
+# kept apart as quiet.
 proc trecs::char::arcs {cell pin} {
     set trees [trecs::verilog::functions $cell]
     set inputs [trecs::cell_get $cell inputs]
     set moving {}
     set quiet {}
     foreach state [states [lsearch -all -inline -not -exact $inputs $pin]] {
-        set moved 0
+        set movers [dict create]
         dict for {output tree} $trees {
             set low [trecs::verilog::evaluate $tree [dict replace $state $pin 0]]
             set high [trecs::verilog::evaluate $tree [dict replace $state $pin 1]]
             if {$low != $high} {
-                lappend moving [list $output $state $high]
-                set moved 1
+                dict set movers $output $high
             }
         }
-        if {!$moved} {
+        if {[dict size $movers]} {
+            lappend moving [list $state $movers]
+        } else {
             lappend quiet $state
         }
     }
@@ -149,8 +150,9 @@ proc trecs::char::header {cell corner} {
     return $lines
 }
 
-# One transient for each side state, edge, slew and load. Measure names
-# carry the run's number, so that one log holds them all.
+# One transient for each side state, edge, slew and load, in which every
+# output that the state lets the pin move is measured. Measure names carry
+# the run's number and the output, so that one log holds them all.
 proc trecs::char::sweep_deck {cell corner pin} {
     variable slews
     variable loads
@@ -179,11 +181,11 @@ proc trecs::char::sweep_deck {cell corner pin} {
     # moving states over the grid, quiet states at the lightest load
     set runs {}
     foreach arc [dict get $arcs moving] {
-        lassign $arc output state
+        lassign $arc state movers
         foreach rising {1 0} {
             foreach slew $slews {
                 foreach load $loads {
-                    lappend runs [list moving $output $state $rising $slew $load]
+                    lappend runs [list moving $state $rising $slew $load $movers]
                 }
             }
         }
@@ -191,7 +193,7 @@ proc trecs::char::sweep_deck {cell corner pin} {
     foreach state [dict get $arcs quiet] {
         foreach rising {1 0} {
             foreach slew $slews {
-                lappend runs [list quiet {} $state $rising $slew [lindex $loads 0]]
+                lappend runs [list quiet $state $rising $slew [lindex $loads 0] {}]
             }
         }
     }
@@ -199,7 +201,7 @@ proc trecs::char::sweep_deck {cell corner pin} {
     set number 0
     set plan {}
     foreach run $runs {
-        lassign $run kind output state rising slew load
+        lassign $run kind state rising slew load movers
         incr number
         dict for {side level} $state {
             lappend lines "alter @v[node $side]\[dc\] = [expr {$level * $vdd}]"
@@ -215,23 +217,23 @@ proc trecs::char::sweep_deck {cell corner pin} {
         # ngspice refuses a find at the stop time itself, so the end values are
         # read half a largest step before it
         set stop_text [format %.6g [expr {$stop - $most / 2}]]n
-        if {$kind eq "moving"} {
+        dict for {output high} $movers {
             set out [node $output]
-            set edge [expr {$rising ? [lindex $arc 2] : ![lindex $arc 2]}]
+            set edge [expr {$rising ? $high : !$high}]
             set out_direction [expr {$edge ? "rise" : "fall"}]
             set half [volts $middle $vdd]
             set first [volts [expr {$edge ? $lower : $upper}] $vdd]
             set second [volts [expr {$edge ? $upper : $lower}] $vdd]
-            lappend lines "meas tran delay_$number trig v([node $pin]) val=$half $direction=1 targ v($out) val=$half $out_direction=last"
-            lappend lines "meas tran slew_$number trig v($out) val=$first $out_direction=last targ v($out) val=$second $out_direction=last"
-            lappend lines "meas tran final_$number find v($out) at=$stop_text"
+            lappend lines "meas tran delay_${number}_$out trig v([node $pin]) val=$half $direction=1 targ v($out) val=$half $out_direction=last"
+            lappend lines "meas tran slew_${number}_$out trig v($out) val=$first $out_direction=last targ v($out) val=$second $out_direction=last"
+            lappend lines "meas tran final_${number}_$out find v($out) at=$stop_text"
         }
         lappend lines "meas tran charge_$number integ i(vvpwr) from=0 to=$stop_text"
         lappend lines "meas tran before_$number find i(vvpwr) at=0"
         lappend lines "meas tran after_$number find i(vvpwr) at=$stop_text"
         lappend lines "meas tran input_$number integ i(v[node $pin]) from=0 to=$stop_text"
         lappend lines "destroy all"
-        lappend plan [list $number {*}$run]
+        lappend plan [list $number $kind $state $rising $slew $load $movers]
     }
     lappend lines quit .endc .end
     return [list "[join $lines \n]\n" $plan]
@@ -266,9 +268,10 @@ proc trecs::char::leakage_deck {cell corner} {
 proc trecs::char::run_names {plan} {
     set names {}
     foreach entry $plan {
-        lassign $entry number kind
-        if {$kind eq "moving"} {
-            lappend names delay_$number slew_$number final_$number
+        lassign $entry number kind state rising slew load movers
+        foreach output [dict keys $movers] {
+            set out [node $output]
+            lappend names delay_${number}_$out slew_${number}_$out final_${number}_$out
         }
         lappend names charge_$number before_$number after_$number input_$number
     }
@@ -286,7 +289,10 @@ proc trecs::char::mean {values} {
 # timing sense and, for each output edge, delay and slew tables at the
 # slowest side state and the internal energy table averaged over states;
 # the related pin's capacitance for each of its edges, and its own energy
-# for each edge where some side state leaves every output still.
+# for each edge where some side state leaves every output still. A run's
+# internal energy leaves out the charge of every load that rises in it, and
+# is shared evenly among the outputs that move, so that a power tool adding
+# up the arcs of one event counts it once.
 proc trecs::char::sweep_figures {cell corner pin text plan} {
     variable slews
     variable loads
@@ -296,42 +302,52 @@ proc trecs::char::sweep_figures {cell corner pin text plan} {
     set values [trecs::spice::results $text [run_names $plan]]
 
     set runs {}
+    set arcs {}
     foreach entry $plan {
-        lassign $entry number kind output state rising slew load
+        lassign $entry number kind state rising slew load movers
         set stop [expr {[stop_ns $corner $slew $load] * 1e-9}]
         set end [expr {$stop - $stop / $steps_per_window / 2}]
         set leak [expr {-$vdd * ([dict get $values before_$number] + [dict get $values after_$number]) / 2 * $end}]
         set energy [expr {-$vdd * [dict get $values charge_$number] - $leak}]
-        set run [dict create kind $kind output $output rising $rising slew $slew load $load \
-            input [expr {abs([dict get $values input_$number]) / $vdd}]]
-        if {$kind eq "moving"} {
-            set high [trecs::verilog::evaluate [dict get [trecs::verilog::functions $cell] $output] [dict replace $state $pin 1]]
+        set moved {}
+        dict for {output high} $movers {
+            set out [node $output]
             set edge [expr {$rising ? $high : !$high}]
             set rail [expr {$edge ? $vdd : 0.0}]
-            set final [dict get $values final_$number]
+            set final [dict get $values final_${number}_$out]
             if {abs($final - $rail) > $settle_share * $vdd} {
                 error "$cell $corner: $output ended at $final V, not within [expr {100 * $settle_share}]% of $rail V, in run $number (pin $pin, slew $slew ns, load $load pF), so the run was too short to settle"
             }
             if {$edge} {
                 set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
             }
-            dict set run edge $edge
-            dict set run delay [dict get $values delay_$number]
-            dict set run slew_out [dict get $values slew_$number]
+            lappend moved [dict create output $output edge $edge slew $slew load $load \
+                delay [dict get $values delay_${number}_$out] slew_out [dict get $values slew_${number}_$out]]
         }
-        dict set run energy $energy
-        lappend runs $run
+        foreach arc $moved {
+            dict set arc energy [expr {$energy / [llength $moved]}]
+            lappend arcs $arc
+        }
+        lappend runs [dict create kind $kind rising $rising slew $slew load $load energy $energy \
+            input [expr {abs([dict get $values input_$number]) / $vdd}]]
     }
 
     set result [dict create outputs {} capacitance {} energy {}]
     foreach output [trecs::cell_get $cell outputs] {
         set edges {}
-        foreach run $runs {
-            if {[dict get $run kind] eq "moving" && [dict get $run output] eq $output} {
-                lappend edges [expr {[dict get $run edge] == [dict get $run rising]}]
+        set ours {}
+        foreach arc $arcs {
+            if {[dict get $arc output] eq $output} {
+                lappend ours $arc
             }
         }
-        if {[llength $edges] == 0} {
+        foreach entry $plan {
+            lassign $entry number kind state rising slew load movers
+            if {[dict exists $movers $output]} {
+                lappend edges [expr {[dict get $movers $output] == 1}]
+            }
+        }
+        if {[llength $ours] == 0} {
             continue
         }
         dict set result outputs $output sense [sense $edges]
@@ -346,16 +362,15 @@ proc trecs::char::sweep_figures {cell corner pin text plan} {
                 foreach load $loads {
                     set worst {}
                     set energies {}
-                    foreach run $runs {
-                        if {[dict get $run kind] ne "moving" || [dict get $run output] ne $output
-                                || [dict get $run edge] != $edge || [dict get $run slew] != $slew
-                                || [dict get $run load] != $load} {
+                    foreach arc $ours {
+                        if {[dict get $arc edge] != $edge || [dict get $arc slew] != $slew
+                                || [dict get $arc load] != $load} {
                             continue
                         }
-                        if {$worst eq {} || [dict get $run delay] > [dict get $worst delay]} {
-                            set worst $run
+                        if {$worst eq {} || [dict get $arc delay] > [dict get $worst delay]} {
+                            set worst $arc
                         }
-                        lappend energies [dict get $run energy]
+                        lappend energies [dict get $arc energy]
                     }
                     if {$worst eq {}} {
                         error "$cell $corner: no run moves $output [expr {$edge ? "up" : "down"}] from $pin at slew $slew ns, load $load pF"

@@ -7,6 +7,8 @@ TRECS is a standard-cell library for the SKY130 process, drawn to answer one que
 | cell | function | sites | devices |
 |---|---|---|---|
 | trecs_inv_1 | Y = !A | 3 | nfet 0.65 um, pfet 1.0 um |
+| trecs_xor2_1 | X = A ^ B | 7 | NOR2 feeding an AOI21, 10 devices, nfet 0.42 um, pfet 0.64 um |
+| trecs_ha_1 | COUT = A & B, SUM = A ^ B | 12 | NAND2 and inverter, OAI21 and inverter, 14 devices, nfet 0.42 um, pfet 0.64 um |
 | trecs_maj3i_1 | Y = !((A & B) \| (A & C) \| (B & C)) | 7 | mirror majority, 10 devices |
 
 The cell table in `cells/library.tcl` holds each cell's sites, pins, function and device widths. Each cell has a Magic script, `cells/CELL/layout.tcl`, that paints and labels it, and a schematic, `cells/CELL/CELL.spice`, written apart from the layout. The widths of `trecs_maj3i_1` come from the carry sizing sweep in `reports/sizing.md`. The doc folder holds the reference manual.
