@@ -1,0 +1,10 @@
+module trecs_probe (A, Y);
+    input A;
+    output Y;
+    trecs_inv_1 invert (.A(A), .Y(Y));
+
+module trecs_probe_2 (A, Y);
+    input A;
+    output Y;
+    trecs_inv_1 invert (.A(A), .Y(Y));
+endmodule

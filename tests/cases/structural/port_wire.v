@@ -1,0 +1,6 @@
+module trecs_probe (A, Y);
+    input A;
+    output Y;
+    wire Y;
+    trecs_inv_1 invert (.A(A), .Y(Y));
+endmodule
