@@ -19,12 +19,12 @@ Findings of the first review
      - The flow's port buffers and repairs add cells to a routed block, so the block no longer matches the schematic written from its Verilog and LVS fails.
      - high
      - Ports unbuffered, repairs skipped, TRECS instances dont_touch, a loose SDC.
-     - Not built yet. The mirror block of step 3 adds a test that compares the final netlist's instances with the structural Verilog.
+     - blocks/flow.mk sets DONT_BUFFER_PORTS = 1 and skips the repairs that have a setting, blocks/dont_touch.tcl marks every TRECS instance and signal net dont_touch for the two that have none, and the SDC has a 100 ns virtual clock. tests/blocks.test (blocks-1.1 and 1.2) compares the instances of both routed blocks with their structural Verilog, taps and fill aside, and blocks-1.3 shows the comparison failing on a final netlist with one instance cut out. tests/structural.test covers the comparison on extra buffers and decaps, missing and re-mastered instances. Sign-off's lvs matches trecs_inc4_mirror, 148 devices and 16 ports, against the schematic written from its Verilog.
    * - O2
      - No routed block uses the flip-flop once it lands, so the routed check can never pass.
      - high
      - trecs_cnt4_rivals becomes the routed block with the flip-flop.
-     - Not built yet. Step 7 of the plan.
+     - trecs_inc4_rivals, holding every rival built so far, is the routed block of signoff/trecs.toml, and sign-off's routed check passes on it with every row cell of today. The flip-flop and trecs_cnt4_rivals are not built yet (step 7 of the plan).
    * - O3
      - The reference chain of kit cells only is refused as a binding bench.
      - high
@@ -39,7 +39,7 @@ Findings of the first review
      - The platform's PDN names the supplies VDD and VSS, so block LVS and benches fail on port names.
      - high
      - The blocks use the project's own PDN script with VPWR and VGND.
-     - Not built yet. Step 3 of the plan.
+     - blocks/pdn.tcl, used by every block through PDN_TCL, joins VPWR and VPB to VPWR and VGND and VNB to VGND, with PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES naming the same nets. Sign-off's lvs and logic pass on trecs_inc4_mirror with ports VPWR and VGND, and its routed check passes on trecs_inc4_rivals.
    * - L1
      - Cells landed without Verilog fail sign-off's logic check.
      - high
@@ -69,7 +69,7 @@ Findings of the first review
      - The 2-core CI estimate left out steps and came to over 60 minutes.
      - medium
      - Four flows, one bins deck per model set and corner, an apt-get step, and step times printed by CI.
-     - .ci/run prints the time of each step. The measured times are in the closing note of each issue.
+     - .ci/run prints the time of each step, and runs the flows of both blocks beside characterisation and the device study. The measured times are in the closing note of each issue.
    * - B2
      - Characterisation with a fixed 2 ps step would take 28 minutes on 2 cores.
      - low

@@ -46,6 +46,14 @@ Cells
      - Y = !A
      - 3
      - 3.75
+   * - trecs_xor2_1
+     - X = A ^ B
+     - 7
+     - 8.76
+   * - trecs_ha_1
+     - COUT = A & B, SUM = A ^ B
+     - 12
+     - 15.01
    * - trecs_maj3i_1
      - Y = !((A & B) | (A & C) | (B & C))
      - 7
@@ -55,6 +63,16 @@ trecs_inv_1
 ~~~~~~~~~~~
 
 One nfet of 0.65 um and one pfet of 1.0 um share a gate. The pfet width lies on a bin edge of the continuous model set. In a one-device .op run of ngspice 45 at tt under spice/.spiceinit, ngspice took it into the bin from 1.0 um to 3.0 um. The inverter drives the carry in of every chain bench and inverts the operands of the mirror rival's odd bits.
+
+trecs_xor2_1
+~~~~~~~~~~~~
+
+The exclusive or has ten devices, a NOR2 of A and B feeding an AOI21, X = !((A & B) | nor). The gates run B, A, A, B and the nor input of the AOI21, over one nfet strip and a pfet strip that breaks before the last gate. Every inner node is wired on li1, so the only metal1 is the rails. The nfets are 0.42 um and the pfets 0.64 um. The layout script takes both widths from the cell table. Magic's DRC found it clean with each of nfet 0.42 and 0.64 um against each of pfet 0.42, 0.64, 0.84 and 1.0 um. An nfet above about 0.65 um meets the gate contact row, and one above 0.73 um comes within 0.34 um of the well, so wider nfets would need folding.
+
+trecs_ha_1
+~~~~~~~~~~
+
+The half adder has fourteen devices. A NAND2 gives gn = !(A & B), an inverter of gn drives COUT, an OAI21 gives pn = !((A | B) & gn), and an inverter of pn drives SUM. Both outputs thus come from a static CMOS stage. Every inner node is wired on li1, so the only metal1 is the rails. The nfets are 0.42 um and the pfets 0.64 um, taken from the cell table, and the same width grid as for trecs_xor2_1 was found clean by Magic's DRC, with the same limit on the nfets. The cell is 12 sites wide.
 
 trecs_maj3i_1
 ~~~~~~~~~~~~~

@@ -1,0 +1,183 @@
+Incrementer blocks
+==================
+
+Each rival carry chain is built into a 4-bit incrementer block, a structural Verilog netlist of TRECS cells that OpenROAD places and routes through OpenROAD-flow-scripts on the sky130hd platform. A block computes {CO, S} = A + B + CI. B is held at zero in the study, so the block increments A by CI.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - A
+     - input
+     - 4
+     - operand
+   * - B
+     - input
+     - 4
+     - step
+   * - CI
+     - input
+     - 1
+     - carry in
+   * - S
+     - output
+     - 4
+     - sum
+   * - CO
+     - output
+     - 1
+     - carry out
+   * - VPWR, VGND
+     - supply
+     - 1
+     - block supplies
+
+Mirror block
+------------
+
+trecs_inc4_mirror (blocks/trecs_inc4_mirror/trecs_inc4_mirror.v) has 18 instances. Each bit has a trecs_ha_1, whose SUM is the propagate signal, and a trecs_maj3i_1 on the carry path. Even bits take the true carry and the true operands. Odd bits take the inverted carry, with their operands inverted by trecs_inv_1, and the self-dual majority gate then returns the true carry. The sums come from trecs_xor2_1, and on the odd bits, whose xor sees the inverted carry, a trecs_inv_1 restores the sum. The COUT outputs of the half adders are left open, since the mirror chain takes its generate term from the operands themselves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Instances
+     - Role
+   * - trecs_maj3i_1
+     - 4
+     - carry chain
+   * - trecs_ha_1
+     - 4
+     - propagate
+   * - trecs_xor2_1
+     - 4
+     - sums
+   * - trecs_inv_1
+     - 6
+     - operands of bits 1 and 3, sums of bits 1 and 3
+
+verilog/trecs_inc4_mirror.v is the block's behavioural model, {CO, S} = A + B + CI, which sign-off's logic check compares with the extracted layout.
+
+trecs_inc4_rivals holds every rival built so far, side by side, and is the library's routed block in sign-off. Its inputs A, B and CI feed every rival, and each rival has its own outputs (S_mirror and CO_mirror today). It instantiates the rival blocks as modules, and the flow flattens them.
+
+Flow
+----
+
+`make blocks` runs the whole flow of each block in one make, in its own folder build/blocks/NAME/, with the committed tt Liberty, the built LEF and the built GDS of the TRECS cells added to the platform's. A stage target of the flow would rerun it from synthesis, so the flow is never entered by stage. The two blocks run at once under `make -j2`. Shared settings are in blocks/flow.mk, and each block's config.mk names its netlists and SDC.
+
+The flow must leave the netlist as written, since the block's schematic for LVS and the study's benches come from that netlist. The settings below keep it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - What the flow would do
+     - Setting
+   * - synthesis
+     - map the design again
+     - SYNTH_NETLIST_FILES takes the structural netlist as it is
+   * - floorplan
+     - repair tie fanout
+     - SKIP_REPAIR_TIE_FANOUT = 1
+   * - placement
+     - buffer every port
+     - DONT_BUFFER_PORTS = 1
+   * - placement
+     - remove buffers in timing-driven placement
+     - GPL_TIMING_DRIVEN = 0
+   * - clock tree
+     - repair timing
+     - SKIP_CTS_REPAIR_TIMING = 1
+   * - global route
+     - repair design and timing
+     - SKIP_INCREMENTAL_REPAIR = 1, SKIP_LAST_GASP = 1
+   * - routing
+     - insert antenna diodes
+     - SKIP_ANTENNA_REPAIR = 1, SKIP_ANTENNA_REPAIR_POST_DRT = 1
+
+No setting skips the repair_timing of the floorplan or the repair_design of placement. blocks/dont_touch.tcl runs right after the netlist is read and marks every TRECS instance and every signal net dont_touch, so both leave them alone. The SDC has a virtual clock of 100 ns and zero input and output delays, so no path needs repair in any case. The hook connects the supplies before it marks the instances, because global_connect skips an instance that is marked dont_touch.
+
+The platform's PDN names the supplies VDD and VSS, while the cells, the block schematics and the benches name them VPWR and VGND. The blocks therefore use the project's own PDN script, blocks/pdn.tcl, which joins VPWR and VPB to the net VPWR and VGND and VNB to the net VGND. It draws the met1 rails and met4 straps at a pitch of 10.88 um, so that a small die carries straps of both supplies. PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES name the same nets, or the final report stops with PSM-0028.
+
+The flow adds only kit tap cells (sky130_fd_sc_hd__tapvpwrvgnd_1) and fill cells. The platform's tap script places its first tap 14 um into each row, which a row of a small block never reaches, so blocks/tapcell.tcl also places a tap at both ends of every row.
+
+Floorplan
+---------
+
+Every rival block uses one floorplan rule, in blocks/floorplan.mk, so that the blocks differ only in their carry topology.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - core utilisation
+     - 50%
+   * - aspect ratio
+     - 1
+   * - core margin
+     - 2.72 um at top and bottom, 2.76 um at the sides, a whole number of rows and sites
+   * - placement density
+     - 0.6
+   * - inputs
+     - left edge, CI at the bottom, then A and B of each bit from bit 0 upwards
+   * - outputs
+     - right edge, the sum bits from bit 0 upwards, the carry out at the top
+   * - seed
+     - OR_SEED = 1
+
+Global placement has no seed, so the same settings give the same placement every time. The placement study varies the placement through these settings instead.
+
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - build/blocks/NAME/NAME.gds
+     - the final GDS, with the pin shapes copied from datatype 16 to the drawing datatype 20 by blocks/draw_pins.py
+   * - build/blocks/NAME/NAME.odb
+     - the routed database
+   * - build/blocks/NAME/NAME.v
+     - the final netlist with the taps and fill, which the flow's 6_final.v leaves out
+   * - build/schematics/NAME.spice
+     - the block's schematic, written by tcl/write_block_schematic.tcl from the structural Verilog and never from the layout
+
+The flow writes pin shapes on datatype 16 only, and the plan records that Magic's extraction then leaves every port unconnected, which the copy prevents. A Magic extraction of a stand-in block here with the PDK's magicrc found the same ports with and without the copy, so the copy is kept for the case that the plan records. The make rule fails when the detailed router leaves a violation.
+
+Verification
+------------
+
+tests/blocks.test compares the instances of each final netlist with those of the structural Verilog, taps and fill aside, and fails on any extra, missing or re-mastered instance. It also checks that the ports given to sign-off for the mirror block are those of the schematic writer. tests/structural.test covers the reader, the schematic writer and the comparison on small cases.
+
+In sign-off, trecs_inc4_rivals is the routed block, which must use every row cell as now drawn and pass DRC and LVS. trecs_inc4_mirror is also a cell with row = false, whose layout is the routed GDS, and it passes drc, lvs, pex and logic at tt and ss.
+
+`make -j2 blocks` on this machine (8 cores, NUM_CORES = 2 for each flow), in the change that added the blocks, gave the figures below. The rivals block holds the same cells today and came out with the same floorplan and wire length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - trecs_inc4_mirror
+   * - die
+     - 22.99 by 22.91 um
+   * - core
+     - 17.02 by 16.32 um, 6 rows
+   * - utilisation
+     - 55% from the 18 cells, 62% with the taps
+   * - taps and fill
+     - 16 taps, 31 fill cells
+   * - wire
+     - 294 um
+   * - extracted wiring
+     - 105.5 fF (sign-off's pex)
+   * - flow time
+     - 57 s alone, 53 to 60 s with the rivals block beside it

@@ -13,6 +13,15 @@ TRECS is a standard-cell library for the SKY130 process, drawn to answer one que
 
 The cell table in `cells/library.tcl` holds each cell's sites, pins, function and device widths. Each cell has a Magic script, `cells/CELL/layout.tcl`, that paints and labels it, and a schematic, `cells/CELL/CELL.spice`, written apart from the layout. The widths of `trecs_maj3i_1` come from the carry sizing sweep in `reports/sizing.md`. The doc folder holds the reference manual.
 
+## Blocks
+
+Each rival carry chain is built into a 4-bit incrementer block, {CO, S} = A + B + CI, from a structural netlist in blocks/NAME/. OpenROAD-flow-scripts places and routes it on the sky130hd platform with the TRECS views added, and the flow is set up to leave the netlist as written. doc/blocks.rst describes the flow, the floorplan rule and the checks.
+
+| block | contents | in sign-off |
+|---|---|---|
+| trecs_inc4_mirror | the mirror rival, 18 TRECS cells | a cell with row = false: drc, lvs, pex, logic |
+| trecs_inc4_rivals | every rival built so far | the routed block |
+
 ## Views
 
 | view | file | written by |
@@ -43,7 +52,7 @@ The load is about four inputs of drive-1 hd cells, whose median pin capacitance 
 
 ## Tools
 
-The build needs Magic, ngspice, Netgen, KLayout, Icarus Verilog, tclsh 8.6 with tcllib, GNU make and the PDK under `PDK_ROOT` (sky130A). It also needs `signoff`, the sign-off command of this workplace, which judges the library against the specification in `signoff/trecs.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, each of which names what is still missing.
+The build needs Magic, ngspice, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (/opt/orfs/flow by default), tclsh 8.6 with tcllib, GNU make and the PDK under `PDK_ROOT` (sky130A). It also needs `signoff`, the sign-off command of this workplace, which judges the library against the specification in `signoff/trecs.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, each of which names what is still missing.
 
 Every ngspice run of the project reads `spice/.spiceinit` through `SPICE_USERINIT_DIR`, which the Makefile sets. It selects the same compatibility mode as sign-off, on which the choice of model bin depends.
 
@@ -67,6 +76,8 @@ Run the tests and sign-off:
 | bins | reports/bins.csv, the device model study, with its decks and logs under build/bins/ |
 | ladder | checks every extracted device against the bins of both model sets |
 | sizing | reports/sizing.md, the carry sizing sweep |
+| blocks | build/blocks/NAME/ for every block, one flow run folder each, NUM_CORES threads per flow (2 by default) |
+| schematics | build/schematics/NAME.spice, each block's schematic from its structural Verilog |
 | views | the committed LEF, Liberty and Verilog, from build/ |
 | test | the tcltest suites, then `signoff run signoff/trecs.toml` |
 
