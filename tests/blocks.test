@@ -63,7 +63,7 @@ test blocks-3.2 {a missing GDS fails and writes nothing} -body {
 } -result {1 0}
 
 test blocks-3.3 {a garbled GDS fails and writes nothing} -body {
-    draw_pins $cases/garbled.gds $scratch/garbled.gds
+    draw_pins $cases/garbled_stream.txt $scratch/garbled.gds
 } -result {1 0}
 
 test blocks-3.4 {a GDS with no pin shapes on datatype 16 fails and writes nothing} -setup {
