@@ -72,6 +72,45 @@ test blocks-3.4 {a GDS with no pin shapes on datatype 16 fails and writes nothin
     draw_pins $scratch/no_pins.gds $scratch/no_pins_drawn.gds
 } -result {1 0}
 
+# flow hooks
+
+# Runs one hook of blocks/ in openroad on a linked netlist, with no floorplan.
+proc hook {script top args} {
+    global scratch
+    set platform /opt/orfs/flow/platforms/sky130hd/lef
+    if {[info exists ::env(FLOW_HOME)]} {
+        set platform $::env(FLOW_HOME)/platforms/sky130hd/lef
+    }
+    set lines [list "read_lef $platform/sky130_fd_sc_hd.tlef" "read_lef $platform/sky130_fd_sc_hd_merged.lef" \
+        "read_lef [file normalize lef/trecs.lef]"]
+    foreach file $args {
+        lappend lines "read_verilog [file normalize $file]"
+    }
+    lappend lines "link_design $top" \
+        "if {\[catch {source [file normalize blocks/$script]} message\]} {puts \"refused: \$message\"; exit 1}" "exit 0"
+    set path $scratch/$top.$script
+    trecs::write_file $path "[join $lines \n]\n"
+    set status [catch {exec openroad -no_init -no_splash -exit $path 2>@1} output]
+    set kept [lsearch -all -inline -regexp [split $output \n] {^(refused|dont_touch):}]
+    return [list $status {*}$kept]
+}
+
+test blocks-4.1 {dont_touch marks every TRECS instance and signal net of the mirror block} -body {
+    hook dont_touch.tcl trecs_inc4_mirror blocks/trecs_inc4_mirror/trecs_inc4_mirror.v
+} -result {0 {dont_touch: 18 TRECS instances and 27 signal nets}}
+
+test blocks-4.2 {dont_touch fails on a netlist with no TRECS instance} -body {
+    hook dont_touch.tcl kit_only $cases/kit_only.v
+} -result {1 {refused: kit_only has no TRECS instance to keep}}
+
+test blocks-4.3 {the pin rule fails on an inout port} -body {
+    hook pins.tcl inout_port $cases/inout_port.v
+} -result {1 {refused: port Z is INOUT, and the pin rule places only inputs and outputs}}
+
+test blocks-4.4 {the pin rule fails on a block with no output} -body {
+    hook pins.tcl inputs_only $cases/inputs_only.v
+} -result {1 {refused: the pin rule needs inputs and outputs, and found 2 and 0}}
+
 file delete -force $scratch
 set failed $tcltest::numTests(Failed)
 cleanupTests
