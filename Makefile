@@ -102,7 +102,7 @@ build/blocks/$(1)/$(1).gds build/blocks/$(1)/$(1).odb build/blocks/$(1)/$(1).v &
 	mkdir -p build/blocks/$(1)
 	cd build/blocks/$(1) && MAKEFLAGS= TMPDIR=/tmp make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/$(1)/config.mk \
 		WORK_HOME=$(CURDIR)/build/blocks/$(1) FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(NUM_CORES) finish >flow.log 2>&1 \
-		|| { tail -30 build/blocks/$(1)/flow.log; exit 1; }
+		|| { tail -30 $(CURDIR)/build/blocks/$(1)/flow.log; exit 1; }
 	test -f $(call block_reports,$(1))/5_route_drc.rpt && test ! -s $(call block_reports,$(1))/5_route_drc.rpt \
 		|| { echo "$(1): detailed routing left violations, listed in $(call block_reports,$(1))/5_route_drc.rpt"; exit 1; }
 	cp $(call block_results,$(1))/6_final.odb build/blocks/$(1)/$(1).odb
