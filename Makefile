@@ -77,7 +77,7 @@ clean:
 FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= 2
 BLOCKS := $(patsubst blocks/%/config.mk,%,$(wildcard blocks/*/config.mk))
-BLOCK_FLOW := $(wildcard blocks/*.mk blocks/*.tcl blocks/*.py)
+BLOCK_FLOW := $(wildcard blocks/*.mk blocks/*.tcl blocks/*.py blocks/*.sdc)
 
 block_netlists = $(or $(shell sed -n 's/^NETLISTS *= *//p' blocks/$(1)/config.mk),$(error blocks/$(1)/config.mk names no NETLISTS))
 block_cells = $(sort $(filter-out $(BLOCKS),$(shell sed -n 's/^ *\(trecs_[a-z0-9_]*\) .*/\1/p' $(call block_netlists,$(1)))))
@@ -97,7 +97,7 @@ build/schematics/%.spice: tcl/write_block_schematic.tcl tcl/trecs/structural.tcl
 # so each block runs the whole flow in one make, with the project's make flags kept out.
 # The detailed router's report is empty when it leaves no violation.
 define block_rules
-build/blocks/$(1)/$(1).gds build/blocks/$(1)/$(1).odb build/blocks/$(1)/$(1).v &: $(call block_netlists,$(1)) $(patsubst %,build/gds/%.gds,$(call block_cells,$(1))) build/lef/trecs.lef lib/trecs__tt_025C_1v80.lib blocks/$(1)/config.mk blocks/$(1)/constraint.sdc $(BLOCK_FLOW)
+build/blocks/$(1)/$(1).gds build/blocks/$(1)/$(1).odb build/blocks/$(1)/$(1).v &: $(call block_netlists,$(1)) $(patsubst %,build/gds/%.gds,$(call block_cells,$(1))) build/lef/trecs.lef lib/trecs__tt_025C_1v80.lib blocks/$(1)/config.mk $(BLOCK_FLOW)
 	rm -rf build/blocks/$(1)
 	mkdir -p build/blocks/$(1)
 	cd build/blocks/$(1) && MAKEFLAGS= TMPDIR=/tmp make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/$(1)/config.mk \

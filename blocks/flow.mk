@@ -2,6 +2,7 @@ ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 
 export PLATFORM = sky130hd
 export SYNTH_NETLIST_FILES = $(addprefix $(ROOT)/,$(NETLISTS))
+export SDC_FILE = $(ROOT)/blocks/constraint.sdc
 export POST_FINAL_REPORT_TCL = $(ROOT)/blocks/final_netlist.tcl
 export OR_SEED = 1
 

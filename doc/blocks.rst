@@ -69,7 +69,7 @@ trecs_inc4_rivals holds every rival built so far, side by side, and is the libra
 Flow
 ----
 
-`make blocks` runs the whole flow of each block in one make, in its own folder build/blocks/NAME/, with the committed tt Liberty, the built LEF and the built GDS of the TRECS cells added to the platform's. A stage target of the flow would rerun it from synthesis, so the flow is never entered by stage. The two blocks run at once under `make -j2`. Shared settings are in blocks/flow.mk, and each block's config.mk names its netlists and SDC.
+`make blocks` runs the whole flow of each block in one make, in its own folder build/blocks/NAME/, with the committed tt Liberty, the built LEF and the built GDS of the TRECS cells added to the platform's. A stage target of the flow would rerun it from synthesis, so the flow is never entered by stage. The two blocks run at once under `make -j2`. Shared settings, the SDC among them (blocks/constraint.sdc), are in blocks/flow.mk, and each block's config.mk names its netlists.
 
 The flow must leave the netlist as written, since the block's schematic for LVS and the study's benches come from that netlist. The settings below keep it.
 
