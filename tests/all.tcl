@@ -74,8 +74,8 @@ set wrapper {
     }
 }
 
-proc leave_file {args} {
-    return -code error -errorcode {RUNNER EXIT} "exit $args"
+proc leave_file {{status 0}} {
+    return -code error -errorcode [list RUNNER EXIT $status] "exit $status"
 }
 
 # A file runs in its own interpreter, which leaves the working directory and
@@ -93,7 +93,11 @@ proc run_file {path} {
         $child eval {package require tcltest 2.5}
         $child eval $wrapper
         $child eval [list source $path]
-    } trap {RUNNER EXIT} {} {
+    } trap {RUNNER EXIT} {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+        if {$status ne "0"} {
+            set problem "exited with status $status"
+        }
     } on error {message} {
         set problem $message
     }

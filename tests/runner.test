@@ -69,6 +69,10 @@ test runner-2.5 {a folder with no test file is a failure} -body {
     runner $cases/none $cases/none/misses
 } -result {1 {0 passed, 1 failed} {FAILED tests/cases/runner/none holds no .test file}}
 
+test runner-2.6 {a file that exits with status 1 is a failure and the next file still runs} -body {
+    runner $cases/exit_failure $cases/exit_failure/misses
+} -result {1 {2 passed, 1 failed} {FAILED tests/cases/runner/exit_failure/a.test stopped: exited with status 1}}
+
 # misses file
 
 test runner-3.1 {an empty misses file is allowed} -body {
