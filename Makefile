@@ -1,13 +1,15 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(notdir $(wildcard cells/trecs_*))
-PAINT := tcl/trecs/paint.tcl tcl/magic_cell.tcl cells/library.tcl
+PAINT := tcl/trecs/paint.tcl tcl/trecs/library.tcl tcl/trecs/pkgIndex.tcl tcl/magic_cell.tcl cells/library.tcl
 JOBS ?= $(shell nproc)
 LIBERTY := build/lib/trecs__tt_025C_1v80.lib build/lib/trecs__ss_100C_1v60.lib
 CHARACTERISER := char/characterise.tcl tcl/trecs/characterise.tcl tcl/trecs/liberty.tcl tcl/trecs/netlist.tcl tcl/trecs/spice.tcl spice/.spiceinit
 
 export PDK_ROOT
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
+
+.DELETE_ON_ERROR:
 
 .PHONY: all cells lef verilog extract char bins ladder sizing signoff test views clean blocks schematics
 
@@ -17,10 +19,21 @@ cells: $(CELLS:%=build/gds/%.gds)
 
 # ports are numbered from the schematic's .subckt line
 .SECONDEXPANSION:
-build/gds/%.gds: cells/%/layout.tcl cells/$$*/$$*.spice $(PAINT)
+build/gds/%.gds: cells/%/layout.tcl cells/$$*/$$*.spice $(PAINT) $(MAGICRC)
 	@mkdir -p build/gds build/mag build/lef/cells build/logs
+	rm -f $@
 	TRECS_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) tcl/magic_cell.tcl </dev/null >build/logs/$*.magic.log 2>&1 \
-		|| { tail -20 build/logs/$*.magic.log; exit 1; }
+		|| { grep '^magic_cell:' build/logs/$*.magic.log || tail -20 build/logs/$*.magic.log; echo "Magic's log is build/logs/$*.magic.log"; exit 1; }
+	test -s $@ || { echo "$*: Magic wrote no $@"; exit 1; }
+
+$(MAGICRC):
+	@echo "PDK_ROOT '$(PDK_ROOT)' holds no sky130A: $@ does not exist"; exit 1
+
+cells/%/layout.tcl:
+	@echo "$(@D) has no layout script $@"; exit 1
+
+cells/%.spice:
+	@echo "$(@D) has no schematic $@"; exit 1
 
 lef: build/lef/trecs.lef
 

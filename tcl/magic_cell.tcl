@@ -3,6 +3,13 @@ lappend auto_path [file join $root tcl]
 
 proc build_cell {root cell} {
     package require trecs
+
+    # Without the PDK's startup file Magic falls back to its minimum technology.
+    set technology [magic::tech name]
+    if {$technology ne "sky130A"} {
+        error "Magic loaded the technology $technology, not sky130A: check PDK_ROOT"
+    }
+
     trecs::load_library
     trecs::cell_get $cell sites
 
@@ -31,13 +38,23 @@ proc build_cell {root cell} {
         puts "drc: $rule at [lrange $places 0 3]"
     }
 
+    # Magic adds an extension only to a name without a dot, so a dotted
+    # checkout path would lose it. Each file is named whole and must be rewritten.
+    set views [list [file join $root build gds $cell.gds] [file join $root build lef cells $cell.lef]]
+    file delete -force {*}$views
     magic::save $cell
-    magic::gds write [file join $root build gds $cell]
-    magic::lef write [file join $root build lef cells $cell]
+    magic::gds write [lindex $views 0]
+    magic::lef write [lindex $views 1]
+    foreach path $views {
+        if {![file isfile $path] || [file size $path] == 0} {
+            error "Magic did not write $path"
+        }
+    }
 }
 
 if {[catch {build_cell $root $env(TRECS_CELL)} message]} {
-    puts stderr "magic_cell: $::errorInfo"
+    puts "magic_cell: $env(TRECS_CELL): $message"
+    puts stderr $::errorInfo
     exit 1
 }
 exit 0

@@ -37,6 +37,16 @@ test paint-1.8 {a box whose corners are swapped fails} -body {
     trecs::paint::box 1 1 0 0
 } -returnCodes error -result {empty box 1 1 0 0}
 
+# errors in a layout script
+
+test paint-2.1 {an error raised by a layout script names its line} -body {
+    namespace eval trecs::paint {source tests/cases/paint/trecs_probe_1/layout.tcl}
+} -returnCodes error -result {paint/trecs_probe_1/layout.tcl:5: empty box 0.4 1 0.3 2}
+
+test paint-2.2 {an error raised outside a layout script names no line} -body {
+    trecs::paint::units 0.0025
+} -returnCodes error -result {0.0025 um is off the 0.005 um grid}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -5,27 +5,49 @@ namespace eval trecs::paint {
     variable port_order {}
 }
 
+# An error raised while a layout script runs names the script's line that led to it,
+# found from the deepest frame in a file named layout.tcl.
+proc trecs::paint::fail {message} {
+    for {set level [info frame]} {$level > 0} {incr level -1} {
+        set frame [info frame $level]
+        if {[dict exists $frame file] && [file tail [dict get $frame file]] eq "layout.tcl"} {
+            set path [file split [dict get $frame file]]
+            set message "[file join {*}[lrange $path end-2 end]]:[dict get $frame line]: $message"
+            break
+        }
+    }
+    error $message
+}
+
 proc trecs::paint::units {um} {
     variable units_per_um
     if {![string is double -strict $um]} {
-        error "'$um' is not a length in um"
+        fail "'$um' is not a length in um"
     }
     set value [expr {$um * $units_per_um}]
     set whole [expr {round($value)}]
     if {abs($value - $whole) > 1e-6} {
-        error "$um um is off the 0.005 um grid"
+        fail "$um um is off the 0.005 um grid"
     }
     return $whole
 }
 
 proc trecs::paint::box {x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
-        error "empty box $x1 $y1 $x2 $y2"
+        fail "empty box $x1 $y1 $x2 $y2"
     }
     magic::box values [units $x1] [units $y1] [units $x2] [units $y2]
 }
 
+# Magic only logs a layer name it does not know and paints nothing, so the name is checked first.
+proc trecs::paint::known_layer {layer} {
+    if {[magic::tech layers $layer] eq ""} {
+        fail "unknown layer $layer"
+    }
+}
+
 proc trecs::paint::rect {layer x1 y1 x2 y2} {
+    known_layer $layer
     box $x1 $y1 $x2 $y2
     magic::paint $layer
 }
@@ -47,7 +69,7 @@ proc trecs::paint::mcon {x y} {
 proc trecs::paint::diffusion_contacts {type x y1 y2 {align center}} {
     set count [expr {int(floor(($y2 - $y1 - 0.17) / 0.34 + 1e-6)) + 1}]
     if {$count < 1} {
-        error "no room for a contact between $y1 and $y2"
+        fail "no room for a contact between $y1 and $y2"
     }
     set span [expr {($count - 1) * 0.34 + 0.17}]
     set start [dict get [dict create \
@@ -122,6 +144,7 @@ proc trecs::paint::hint {layer x1 y1 x2 y2} {
 # labels
 
 proc trecs::paint::label_port {name layer x1 y1 x2 y2 direction {use signal} {abutment 0}} {
+    known_layer $layer
     box $x1 $y1 $x2 $y2
     if {$layer eq "pwell"} {
         magic::paint pwell
@@ -130,7 +153,7 @@ proc trecs::paint::label_port {name layer x1 y1 x2 y2 direction {use signal} {ab
     variable port_order
     set index [lsearch -exact $port_order $name]
     if {$index < 0} {
-        error "port $name is not on the schematic's .subckt line ($port_order)"
+        fail "port $name is not on the schematic's .subckt line ($port_order)"
     }
     magic::select area label
     magic::port make [expr {$index + 1}]
