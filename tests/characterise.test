@@ -269,13 +269,13 @@ namespace eval ::trecs::test::characterise {
     # leakage
     test char-leakage-1 {leakage is read for every input state} -body {
         set plan [lindex [trecs::char::leakage_deck trecs_inv_1 tt] 1]
-        set text "Compatibility modes selected: hs a\nleakage_1 = 3.4e-12\nleakage_2 = 5.9e-12\n"
+        set text "Compatibility modes selected: hs a\nleakage_1 = 3.4e-12\nleakage_2 = 5.9e-12\nngspice-45 done\n"
         trecs::char::leakage_figures trecs_inv_1 tt $text $plan
     } -result {{{A 0} 3.4e-12} {{A 1} 5.9e-12}}
 
     test char-leakage-2 {a missing state fails} -body {
         set plan [lindex [trecs::char::leakage_deck trecs_inv_1 tt] 1]
-        trecs::char::leakage_figures trecs_inv_1 tt "Compatibility modes selected: hs a\nleakage_1 = 3.4e-12\n" $plan
+        trecs::char::leakage_figures trecs_inv_1 tt "Compatibility modes selected: hs a\nleakage_1 = 3.4e-12\nngspice-45 done\n" $plan
     } -returnCodes error -result {measure leakage_2 is missing}
 
     # Liberty text

@@ -197,6 +197,69 @@ measure high6 is missing}
         trecs::sizing::chain 7 cell {{1 0} {0 1} {1 0}} 1.8
     } -returnCodes error -result {chain 7 has side inputs for 3 stages, not 4}
 
+    # report file
+    # Each failing sweep runs on a copy of the committed report in a folder of its own.
+    proc report_copy {name} {
+        variable root
+        set folder [file join $root build tests sizing_report $name]
+        file delete -force $folder
+        file mkdir [file join $folder reports]
+        set copy [file join $folder reports sizing.md]
+        file copy [file join $root reports sizing.md] $copy
+        return $copy
+    }
+
+    proc failed_sweep {folder output} {
+        set saved $::trecs::root
+        set ::trecs::root $folder
+        try {
+            set code [catch {trecs::sizing::sweep $output} message]
+        } finally {
+            set ::trecs::root $saved
+        }
+        return [list $code $message]
+    }
+
+    proc unchanged {copy} {
+        variable root
+        expr {[trecs::read_file $copy] eq [trecs::read_file [file join $root reports sizing.md]]}
+    }
+
+    test sizing-file-1 {a sweep without the extracted reference keeps the old report} -body {
+        set copy [report_copy no_reference]
+        set folder [file dirname [file dirname $copy]]
+        lassign [failed_sweep $folder $copy] code message
+        list $code [string equal $message "no extracted netlist at $folder/build/extracted/sky130_fd_sc_hd__maj3_1.spice, so run signoff extract signoff/trecs.toml sky130_fd_sc_hd__maj3_1"] [unchanged $copy]
+    } -result {1 1 1}
+
+    test sizing-file-2 {a sweep under a wrong PDK_ROOT keeps the old report} -setup {
+        variable root
+        set copy [report_copy nokit]
+        set folder [file dirname [file dirname $copy]]
+        file mkdir $folder/build/extracted
+        trecs::write_file $folder/build/extracted/sky130_fd_sc_hd__maj3_1.spice "* placeholder, never simulated\n"
+        foreach cell {trecs_maj3i_1 trecs_inv_1} {
+            file mkdir $folder/cells/$cell
+            file copy [file join $root cells $cell $cell.spice] $folder/cells/$cell
+        }
+        set saved $::env(PDK_ROOT)
+        set ::env(PDK_ROOT) [file join $folder nokit]
+    } -body {
+        lassign [failed_sweep $folder $copy] code message
+        list $code $message [unchanged $copy] [file exists $folder/build/sizing]
+    } -cleanup {
+        set ::env(PDK_ROOT) $saved
+    } -match glob -result {1 {no model library at */nokit/sky130A/libs.tech/combined/sky130.lib.spice} 1 0}
+
+    test sizing-file-3 {char/sizing.tcl under a wrong PDK_ROOT exits 1 and keeps the old report} -body {
+        variable root
+        set copy [report_copy script]
+        set nokit [file join [file dirname [file dirname $copy]] nokit]
+        set code [catch {exec env PDK_ROOT=$nokit tclsh [file join $root char sizing.tcl] $copy 2>@1} message]
+        list $code [string match "sizing: *" $message] [unchanged $copy]
+    } -result {1 1 1}
+
+    file delete -force [file join $root build tests sizing_report]
     cleanupTests
 }
 namespace delete ::trecs::test::sizing

@@ -92,6 +92,39 @@ Error: incomplete or empty netlist}
         trecs::spice::results [log op_dump.txt] $names
     } -result {fall 2.964461e-11 rise 3.518204e-11 charge -1.02262e-14}
 
+    # closing lines
+    test spice-end-1 {a log cut inside its last value is refused} -body {
+        trecs::spice::results [log cut_value.txt] $names
+    } -returnCodes error -result {the log ends with 'charge              =   -1.02262e-1' and not with ngspice's closing lines, so the run or its log was cut short}
+
+    test spice-end-2 {the cut value alone would read as a number} -body {
+        trecs::spice::measures [log cut_value.txt] charge
+    } -result {charge -0.102262}
+
+    test spice-end-3 {a log without closing lines after its last measure is refused} -body {
+        trecs::spice::results [log no_end.txt] $names
+    } -returnCodes error -result {the log ends with 'charge              =   -1.02262e-14 from=  1.00000e-10 to=  1.00000e-09' and not with ngspice's closing lines, so the run or its log was cut short}
+
+    test spice-end-4 {a log cut inside the resource summary is refused} -body {
+        trecs::spice::results [log cut_summary.txt] $names
+    } -returnCodes error -result {the log ends with 'Library pages =   66.4' and not with ngspice's closing lines, so the run or its log was cut short}
+
+    test spice-end-5 {a resource summary without the elapsed time is refused} -body {
+        trecs::spice::results [log no_elapsed.txt] $names
+    } -returnCodes error -result {the log ends with 'Library pages =   66.480 MB.' and not with ngspice's closing lines, so the run or its log was cut short}
+
+    test spice-end-6 {a control block's log that ends at its quit is read} -body {
+        trecs::spice::results [log leakage.txt] {leakage_1 leakage_2}
+    } -result {leakage_1 9.242529e-12 leakage_2 6.437972e-12}
+
+    test spice-end-7 {a control block's log cut inside its last value is refused} -body {
+        trecs::spice::results [log leakage_cut.txt] {leakage_1 leakage_2}
+    } -returnCodes error -result {the log ends with 'leakage_2 = 6.437972e-1' and not with ngspice's closing lines, so the run or its log was cut short}
+
+    test spice-end-8 {an empty log is refused} -body {
+        trecs::spice::check_end "\n\n"
+    } -returnCodes error -result {the log is empty}
+
     # schematic reader
     test spice-schematic-1 {kit devices become X cards} -body {
         variable root

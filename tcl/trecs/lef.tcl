@@ -1,6 +1,7 @@
 namespace eval trecs::lef {
     variable header_keywords {VERSION NOWIREEXTENSIONATPIN NAMESCASESENSITIVE BUSBITCHARS DIVIDERCHAR}
     variable required_header {VERSION BUSBITCHARS DIVIDERCHAR}
+    variable supplies {VPWR VGND VPB VNB}
 }
 
 # reader
@@ -47,6 +48,7 @@ proc trecs::lef::read {path} {
                     set name [lindex $words 1]
                     set body [list $line]
                     set blocks {}
+                    set pins {}
                     set statements [dict create]
                     set start $number
                     set state macro
@@ -73,7 +75,12 @@ proc trecs::lef::read {path} {
                     if {[llength $words] != 2} {
                         error "$where: PIN statement is not 'PIN name': $line"
                     }
-                    lappend blocks [lindex $words 1]
+                    set pin [lindex $words 1]
+                    if {$pin in $pins} {
+                        error "$where: MACRO $name (line $start) has a second PIN $pin"
+                    }
+                    lappend pins $pin
+                    lappend blocks $pin
                 } elseif {$words in {PORT OBS}} {
                     lappend blocks $words
                 } elseif {$first eq "END"} {
@@ -83,7 +90,7 @@ proc trecs::lef::read {path} {
                             error "$where: END $closed inside MACRO $name (line $start)"
                         }
                         lappend macros [dict create name $name text [join $body \n] \
-                            path $path line $start statements $statements]
+                            path $path line $start statements $statements pins $pins]
                         set state top
                     } else {
                         set open [lindex $blocks end]
@@ -135,6 +142,66 @@ proc trecs::lef::words {line} {
     return [regexp -all -inline {\S+} $line]
 }
 
+# checks against the cell table
+
+proc trecs::lef::check_macro {macro} {
+    variable supplies
+    set name [dict get $macro name]
+    set where "MACRO $name ([dict get $macro path]:[dict get $macro line])"
+    set problems {}
+
+    set expected [concat [trecs::cell_get $name inputs] [trecs::cell_get $name outputs] $supplies]
+    set pins [dict get $macro pins]
+    set missing {}
+    foreach pin $expected {
+        if {$pin ni $pins} {
+            lappend missing $pin
+        }
+    }
+    set extra {}
+    foreach pin $pins {
+        if {$pin ni $expected} {
+            lappend extra $pin
+        }
+    }
+    if {[llength $missing] > 0} {
+        lappend problems "$where has no [pin_list $missing], which the cell table gives it"
+    }
+    if {[llength $extra] > 0} {
+        lappend problems "$where has [pin_list $extra], which the cell table does not give it"
+    }
+
+    set statements [dict get $macro statements]
+    if {![dict exists $statements SIZE]} {
+        lappend problems "$where has no SIZE"
+        return $problems
+    }
+    set size [dict get $statements SIZE]
+    lassign $size width by height
+    if {[llength $size] != 3 || $by ne "BY" || ![string is double -strict $width] || ![string is double -strict $height]} {
+        lappend problems "$where has a garbled SIZE: [join $size]"
+        return $problems
+    }
+    set sites [trecs::cell_get $name sites]
+    set table_width [expr {$sites * $trecs::paint::site_um}]
+    if {![same_length $width $table_width]} {
+        lappend problems "$where is $width um wide, not the [format %.3f $table_width] um of the $sites sites that the cell table gives it"
+    }
+    if {![same_length $height $trecs::paint::height_um]} {
+        lappend problems "$where is $height um high, not the row's [format %.3f $trecs::paint::height_um] um"
+    }
+    return $problems
+}
+
+proc trecs::lef::pin_list {pins} {
+    return "[expr {[llength $pins] == 1 ? "pin" : "pins"}] [join $pins {, }]"
+}
+
+# Magic writes lengths to 0.001 um.
+proc trecs::lef::same_length {a b} {
+    return [expr {abs($a - $b) < 0.0005}]
+}
+
 # merge
 
 proc trecs::lef::merge {out inputs} {
@@ -172,6 +239,13 @@ proc trecs::lef::merge {out inputs} {
         if {![dict exists $found $name]} {
             error "cell $name has no MACRO in the LEF given"
         }
+    }
+    set problems {}
+    foreach name $table {
+        lappend problems {*}[check_macro [dict get $found $name]]
+    }
+    if {[llength $problems] > 0} {
+        error [join $problems \n]
     }
 
     set folders {}

@@ -530,7 +530,6 @@ proc trecs::sizing::sweep {output} {
     variable driver
     variable reference
     set root $::trecs::root
-    file delete $output
     set extracted [file join $root build extracted $reference.spice]
     if {![file readable $extracted]} {
         error "no extracted netlist at $extracted, so run signoff extract signoff/trecs.toml $reference"
@@ -546,8 +545,6 @@ proc trecs::sizing::sweep {output} {
     set candidates [dict remove $rows reference]
     set chosen [select $candidates [dict get $rows reference]]
 
-    set channel [open $output w]
-    puts $channel [report $rows $points $chosen]
-    close $channel
+    trecs::write_file $output "[report $rows $points $chosen]\n"
     return $chosen
 }

@@ -261,7 +261,28 @@ proc trecs::spice::measures {text names} {
     return $result
 }
 
+# A run with a control block ends at its quit with "ngspice-NN done", and a
+# batch run without one ends with the resource summary, whose last line gives
+# the library pages. A log without either was cut short, perhaps inside its
+# last value, which would still read as a number.
+proc trecs::spice::check_end {text} {
+    set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
+    if {[llength $lines] == 0} {
+        error "the log is empty"
+    }
+    set last [string trim [lindex $lines end]]
+    if {[regexp {^ngspice-[0-9]+ done$} $last]} {
+        return
+    }
+    if {[regexp {^Library pages = +[0-9.]+ MB\.$} $last]
+            && [regexp -line {^Total elapsed time \(seconds\) = +[0-9.]+\s*$} $text]} {
+        return
+    }
+    error "the log ends with '$last' and not with ngspice's closing lines, so the run or its log was cut short"
+}
+
 proc trecs::spice::results {text names} {
     check_log $text
+    check_end $text
     return [measures $text $names]
 }
