@@ -11,7 +11,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
 .DELETE_ON_ERROR:
 
-.PHONY: all cells lef verilog extract char bins ladder sizing signoff test views clean blocks schematics
+.PHONY: all cells lef verilog extract char bins ladder sizing signoff test views clean blocks schematics density
 
 all: cells lef verilog extract char bins blocks schematics
 
@@ -123,3 +123,23 @@ build/blocks/$(1)/$(1).gds build/blocks/$(1)/$(1).odb build/blocks/$(1)/$(1).v &
 	klayout -b -r blocks/draw_pins.py -rd source=$(call block_results,$(1))/6_final.gds -rd target=build/blocks/$(1)/$(1).gds
 endef
 $(foreach block,$(BLOCKS),$(eval $(call block_rules,$(block))))
+
+# density: a 64-bit chain of trecs_maj3i_1 routed once in build/density/, kept out of CI
+DENSITY := trecs_chain64
+DENSITY_SEED = $(or $(shell sed -n 's/^export OR_SEED *= *//p' blocks/flow.mk),$(error blocks/flow.mk sets no OR_SEED))
+density_results = build/density/results/sky130hd/$(DENSITY)/base
+
+# The flow stops after routing, since the report reads only the router's passes.
+density: build/lef/trecs.lef lib/trecs__tt_025C_1v80.lib
+	rm -rf build/density
+	mkdir -p build/density
+	cd build/density && MAKEFLAGS= TMPDIR=/tmp make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/density/$(DENSITY)/config.mk \
+		WORK_HOME=$(CURDIR)/build/density FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(NUM_CORES) route >flow.log 2>&1 \
+		|| { tail -30 $(CURDIR)/build/density/flow.log; exit 1; }
+	cd build/density && DENSITY_RESULTS=$(CURDIR)/$(density_results) DENSITY_OUTPUT=$(CURDIR)/build/density OR_SEED=$(DENSITY_SEED) \
+		openroad -threads $(NUM_CORES) -exit -no_init $(CURDIR)/blocks/density/first_pass.tcl >first_pass.log 2>&1 \
+		|| { tail -30 $(CURDIR)/build/density/first_pass.log; exit 1; }
+	tclsh tcl/compare_instances.tcl $(DENSITY) build/density/placed.v blocks/density/$(DENSITY)/$(DENSITY).v
+	tclsh tcl/write_density.tcl reports/density.md $(DENSITY) build/density/logs/sky130hd/$(DENSITY)/base/5_2_route.log \
+		build/density/first_pass.rpt build/density/cells.txt build/density/access.txt
+# end of density

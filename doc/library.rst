@@ -28,7 +28,7 @@ Every cell is one unithd row high and a whole number of sites wide.
    * - Devices
      - sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, L = 0.15 um, W at least 0.42 um. `make ladder` checks every extracted device against the bins of both model sets of the PDK.
    * - Pins
-     - li1, with the PDK's pin names. Each signal pin holds a whole mcon centred on a crossing of the sky130hd platform's metal1 tracks, which lie at 0.17 um plus multiples of 0.34 um in both directions. tests/pins.test checks this on lef/trecs.lef.
+     - li1, with the PDK's pin names. Each signal pin holds a whole mcon centred on a crossing of the sky130hd platform's metal1 tracks, which lie at 0.17 um plus multiples of 0.34 um in both directions. tests/pins.test checks this on lef/trecs.lef. The check reads only the pin shapes, so it shows that a crossing exists, not that it is free of the cell's other metal1 nor where the router reaches the pin.
 
 The implant and threshold bands match those of the PDK's cells, so that neighbours merge them. Each cell script sets them as Magic mask hints through the frame procedure of tcl/trecs/paint.tcl, which also sets the abstract's properties (FIXED_BBOX, LEFclass CORE, LEFsite unithd, LEFsymmetry X Y). Without those properties Magic writes a row cell as CLASS BLOCK with no site.
 
@@ -92,6 +92,8 @@ Each type of device lies in one diffusion strip, with the gates in the order C, 
      - px, C, Y, B, pg, A, VPWR, A, px, B, VPWR
 
 The two A gates share a poly bar and one contact. The two B gates are joined by metal1 above the row of gate contacts, and that metal1 is part of pin B. The inner nodes nx and px each join two contacts of their strip through metal1 running over the strip, which the LEF lists as an obstruction. C sits at the strip's end, so no metal crosses its pin. The device widths come from the carry sizing sweep below. The layout script reads them from the cell table, and the schematic states them again, so that LVS compares the two.
+
+The gate contacts of A, B and C lie in one row, and the 1.19 um metal1 track crosses the li1 pads of A and C. The metal1 of B is centred on the 1.53 um track. Its two contacts' metal1 spans 1.415 to 1.645 um, and the strap between them 1.46 to 1.60 um, so that a wire on either neighbouring track passes it and a via of A on the 1.19 um track keeps 0.14 um from it. Y has a via of its own below the row, an mcon at x = 0.85 um on the 0.85 um track, whose metal1 spans 0.705 to 0.995 um across and 0.675 to 0.965 um up. The nx strap is 0.14 um high between its contacts to leave room for that metal1, so Y is reached off the track that A and C share. `make density` routes a 64-bit chain of the cell on this layout and writes reports/density.md, which gives the router's violations after each pass, its first-pass markers in each cell and the point at which it reached each pin.
 
 Carry sizing
 ------------

@@ -6,6 +6,10 @@ package require trecs
 set cases tests/cases/pins
 
 # library
+# The check shows that each signal pin of the LEF covers a metal1 track crossing with an mcon
+# on its li1 or with its own metal1. It reads no obstruction, neighbour or router, so it does not
+# show where OpenROAD reaches a pin: in the routed chain of reports/density.md the router reached
+# C of trecs_maj3i_1 at x = 0.23 um, on an li1 track, where the check finds 0.51 um.
 
 test pins-1.1 {every signal pin of the committed library offers a track crossing} -body {
     set pins {}

@@ -42,9 +42,11 @@ foreach x [list $nx1 $y $nx2] {
 }
 
 # inner nodes strapped on metal1 over each strip
+# The nx strap is 0.14 um high between its contacts and keeps only the spacing from the rail,
+# so that the output's via on the 0.85 um track clears it.
 mcon $nx1 0.41
 mcon $nx2 0.41
-rect metal1 [expr {$nx1 - 0.03}] 0.38 [expr {$nx2 + 0.2}] 0.61
+rect metal1 $nx1 0.38 [expr {$nx2 + 0.17}] 0.52
 mcon $nx1 2.14
 mcon $nx2 2.14
 rect metal1 [expr {$nx1 - 0.03}] 2.11 [expr {$nx2 + 0.2}] 2.34
@@ -60,17 +62,24 @@ foreach x [list $gc $gb1 $gb2] {
 poly_contact $vgnd $row y
 rect poly [expr {$ga1 - 0.075}] [expr {$row - 0.08}] [expr {$ga2 + 0.075}] [expr {$row + 0.25}]
 
-# B gates joined above the row
-set bus [expr {$row + 0.37}]
+# B gates joined on the metal1 track above the one that crosses the gate contacts
+# The strap is 0.14 um high between its contacts, so that A's via on the track below
+# keeps 0.14 um from it.
+set track [expr {0.17 + 0.34 * (floor(($row + 0.085 - 0.17) / 0.34 + 1e-6) + 1)}]
+set bus [expr {round(($track - 0.085) * 200) / 200.0}]
 foreach x [list $gb1 $gb2] {
     set left [expr {$x - 0.085}]
     rect li $left [expr {$row - 0.08}] [expr {$left + 0.17}] [expr {$bus + 0.17}]
     mcon $left $bus
 }
-rect metal1 [expr {$gb1 - 0.145}] [expr {$bus - 0.03}] [expr {$gb2 + 0.145}] [expr {$bus + 0.2}]
+rect metal1 [expr {$gb1 - 0.145}] [expr {$track - 0.07}] [expr {$gb2 + 0.145}] [expr {$track + 0.07}]
 
-# output column
+# output column, with a via on the 0.85 um track, below the row that A and C are reached on
+# The via's metal1 grows downwards to the minimum area, towards the nx strap, so that a
+# wire on the 1.19 um track still passes above it.
 rect li $y 0.3 [expr {$y + 0.17}] 2.4
+mcon $y 0.765
+rect metal1 [expr {$y - 0.06}] 0.675 [expr {$y + 0.23}] 0.965
 
 # pins
 set low [expr {$row - 0.08}]

@@ -1,0 +1,288 @@
+namespace eval trecs::density {}
+
+# readers
+
+proc trecs::density::text {what path} {
+    if {![file isfile $path]} {
+        error "$what $path does not exist"
+    }
+    return [trecs::read_file $path]
+}
+
+# Violations after each pass of the detailed router, first pass first, from its log.
+# A pass must report its count before the next pass starts, and routing must complete.
+proc trecs::density::passes {path} {
+    set lines [split [text "router log" $path] \n]
+    set counts {}
+    set pass -1
+    set state before
+    set number 0
+    foreach line $lines {
+        incr number
+        set where "$path:$number"
+        if {[string match {*DRT-0194]*} $line]} {
+            if {$state ne "before"} {
+                error "$where: detailed routing starts twice"
+            }
+            set state routing
+        } elseif {[string match {*DRT-0195]*} $line]} {
+            if {![regexp {^\[INFO DRT-0195\] Start ([0-9]+)(?:st|nd|rd|th) [a-z ]+ iteration\.$} $line -> index]} {
+                error "$where: garbled pass line: $line"
+            }
+            if {$state ne "routing"} {
+                error "$where: a pass starts outside detailed routing"
+            }
+            if {[llength $counts] != $pass + 1} {
+                error "$where: pass [expr {$pass + 1}] ends with no violation count"
+            }
+            if {$index != $pass + 1} {
+                error "$where: pass $index follows pass $pass"
+            }
+            set pass $index
+        } elseif {[string match {*Number of violations*} $line]} {
+            if {![regexp {^\[INFO DRT-0199\]\s+Number of violations = ([0-9]+)\.$} $line -> count]} {
+                error "$where: garbled violation count: $line"
+            }
+            if {$pass < 0 || [llength $counts] != $pass} {
+                error "$where: a violation count outside a pass"
+            }
+            lappend counts [scan $count %d]
+        } elseif {[string match {*DRT-0198]*} $line]} {
+            if {$state ne "routing"} {
+                error "$where: detailed routing completes before it starts"
+            }
+            set state complete
+        }
+    }
+    if {$state eq "before"} {
+        error "$path holds no detailed routing"
+    }
+    if {[llength $counts] == 0} {
+        error "$path has no violation count"
+    }
+    if {[llength $counts] != $pass + 1} {
+        error "$path: pass $pass ends with no violation count"
+    }
+    if {$state ne "complete"} {
+        error "$path ends before detailed routing completes"
+    }
+    return $counts
+}
+
+# {type layer x1 y1 x2 y2} of each marker in a report of the detailed router
+proc trecs::density::markers {path} {
+    set lines [split [text "marker report" $path] \n]
+    set markers {}
+    set type {}
+    set number 0
+    set number_pattern {(-?[0-9]+(?:\.[0-9]+)?)}
+    set bbox_pattern "^\tbbox = \\($number_pattern, $number_pattern\\) - \\($number_pattern, $number_pattern\\) on Layer (\\S+)\$"
+    foreach line $lines {
+        incr number
+        set where "$path:$number"
+        if {[regexp {^violation type: (\S.*)$} $line -> next]} {
+            if {$type ne {}} {
+                error "$where: the marker before has no bbox"
+            }
+            set type $next
+        } elseif {[string match "\tsrcs:*" $line]} {
+            if {$type eq {}} {
+                error "$where: srcs outside a marker"
+            }
+        } elseif {[regexp $bbox_pattern $line -> x1 y1 x2 y2 layer]} {
+            if {$type eq {}} {
+                error "$where: bbox outside a marker"
+            }
+            lappend markers [list $type $layer $x1 $y1 $x2 $y2]
+            set type {}
+        } elseif {[string trim $line] ne ""} {
+            error "$where: garbled marker line: $line"
+        }
+    }
+    if {$type ne {}} {
+        error "$path ends inside a marker"
+    }
+    return $markers
+}
+
+# {instance master x1 y1 x2 y2} of each placed instance, in um
+proc trecs::density::cells {path} {
+    set lines [split [text "cell table" $path] \n]
+    set cells {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 6} {
+            error "$path:$number: garbled cell line: $line"
+        }
+        foreach value [lrange $words 2 5] {
+            if {![string is double -strict $value]} {
+                error "$path:$number: garbled cell line: $line"
+            }
+        }
+        lassign $words name master x1 y1 x2 y2
+        if {$x2 <= $x1 || $y2 <= $y1} {
+            error "$path:$number: empty outline: $line"
+        }
+        lappend cells $words
+    }
+    if {[llength $cells] == 0} {
+        error "$path lists no cell"
+    }
+    return $cells
+}
+
+# {instance master pin layer x y} of each access point, in um of the master
+proc trecs::density::access {path} {
+    set lines [split [text "access table" $path] \n]
+    set points {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 6
+                || ![string is double -strict [lindex $words 4]]
+                || ![string is double -strict [lindex $words 5]]} {
+            error "$path:$number: garbled access line: $line"
+        }
+        lappend points $words
+    }
+    if {[llength $points] == 0} {
+        error "$path lists no access point"
+    }
+    return $points
+}
+
+# {master pin layer x y instances} of each distinct access point of the masters that
+# match pattern, by master and pin, and the point taken by more instances first
+proc trecs::density::access_table {points pattern} {
+    set counts [dict create]
+    foreach point $points {
+        lassign $point instance master pin layer x y
+        if {[string match $pattern $master]} {
+            dict incr counts [list $master $pin $layer $x $y]
+        }
+    }
+    set rows {}
+    dict for {key count} $counts {
+        lappend rows [list {*}$key $count]
+    }
+    set rows [lsort -integer -decreasing -index 5 $rows]
+    set rows [lsort -index 1 $rows]
+    return [lsort -index 0 $rows]
+}
+
+# split
+
+# Each marker counts for the master of the cell whose outline holds the centre of its box,
+# or for {} when no outline does. Outlines are closed below and left and open above and
+# right, so that a centre on an edge that two abutting cells share counts once.
+# Coordinates are compared as whole 0.1 nm, twice over, since a centre in floating point
+# can fall a hair to either side of a shared edge.
+proc trecs::density::split_markers {markers cells} {
+    set counts [dict create]
+    foreach marker $markers {
+        lassign [lmap value [lrange $marker 2 5] {expr {round($value * 10000)}}] x1 y1 x2 y2
+        set x [expr {$x1 + $x2}]
+        set y [expr {$y1 + $y2}]
+        set owner {}
+        foreach cell $cells {
+            set master [lindex $cell 1]
+            lassign [lmap value [lrange $cell 2 5] {expr {2 * round($value * 10000)}}] left bottom right top
+            if {$x >= $left && $x < $right && $y >= $bottom && $y < $top} {
+                set owner $master
+                break
+            }
+        }
+        dict incr counts $owner
+    }
+    return $counts
+}
+
+# {master instances markers} rows, most markers first, then by name, and {} last
+proc trecs::density::table {markers cells} {
+    set instances [dict create]
+    foreach cell $cells {
+        dict incr instances [lindex $cell 1]
+    }
+    set counts [split_markers $markers $cells]
+    set rows {}
+    dict for {master count} $instances {
+        lappend rows [list $master $count [expr {[dict exists $counts $master] ? [dict get $counts $master] : 0}]]
+    }
+    # lsort is a merge sort, so masters of equal count keep their order by name.
+    set rows [lsort -index 0 $rows]
+    set rows [lsort -integer -decreasing -index 2 $rows]
+    if {[dict exists $counts {}]} {
+        lappend rows [list {} 0 [dict get $counts {}]]
+    }
+    return $rows
+}
+
+# report
+
+proc trecs::density::report {design log first_pass cells_path access_path} {
+    set counts [passes $log]
+    set markers [markers $first_pass]
+    set cells [cells $cells_path]
+    set points [access $access_path]
+    if {[llength $markers] != [lindex $counts 0]} {
+        error "$first_pass holds [llength $markers] markers and the first pass in $log counts [lindex $counts 0]"
+    }
+
+    set lines [list \
+        "<!-- Generated by tcl/write_density.tcl (make density). Do not edit. -->" \
+        "# Routing density of $design" \
+        "" \
+        "`make density` wrote this report from one run of OpenROAD-flow-scripts in build/density/, with the settings of blocks/density/$design/config.mk and the shared flow settings of blocks/flow.mk." \
+        "" \
+        "## Detailed routing" \
+        "" \
+        "The detailed router's log ($log) gives the violations left after each pass." \
+        "" \
+        "| pass | violations |" \
+        "|---|---|"]
+    set pass 0
+    foreach count $counts {
+        lappend lines "| [incr pass] | $count |"
+    }
+
+    lappend lines \
+        "" \
+        "## First-pass markers by cell" \
+        "" \
+        "The router writes no marker report for its first pass, so blocks/density/first_pass.tcl runs that pass again alone, with the flow's seed, on the flow's global route. Its report ($first_pass) holds as many markers as the first pass of the log. A marker counts for the cell whose outline holds the centre of its box. Fill cells are placed after routing, so a centre in a gap between cells counts for no cell." \
+        "" \
+        "| cell | instances | markers |" \
+        "|---|---|---|"
+    foreach row [table $markers $cells] {
+        lassign $row master instances count
+        if {$master eq {}} {
+            lappend lines "| outside every cell | | $count |"
+        } else {
+            lappend lines "| $master | $instances | $count |"
+        }
+    }
+    lappend lines "| total | [llength $cells] | [llength $markers] |"
+
+    lappend lines \
+        "" \
+        "## Access points of the TRECS cells" \
+        "" \
+        "The router's pin access in the same pass ($access_path) gives the point at which it reaches each signal pin, in um of the cell as drawn, unmirrored." \
+        "" \
+        "| cell | pin | layer | x | y | instances |" \
+        "|---|---|---|---|---|---|"
+    foreach row [access_table $points trecs_*] {
+        lassign $row master pin layer x y count
+        lappend lines [format "| %s | %s | %s | %.3f | %.3f | %d |" $master $pin $layer $x $y $count]
+    }
+    return "[join $lines \n]\n"
+}

@@ -31,7 +31,7 @@ Each rival carry chain is built into a 4-bit incrementer block, {CO, S} = A + B 
 | Liberty, ss | lib/trecs__ss_100C_1v60.lib | char/characterise.tcl, from the extracted netlists |
 | Verilog | verilog/trecs.v | tcl/write_verilog.tcl, from the cell table and the tt Liberty |
 
-Every view is generated. `make views` copies the freshly built ones over the committed ones, and sign-off fails when the two differ. The characteriser runs the extracted netlist of each cell with the continuous models of libs.tech/combined, one single-threaded ngspice process per cell, corner and related pin. The reference manual in doc/library.rst gives its definitions, and doc/device_models.rst the device model study.
+Every view is generated. `make views` copies the freshly built ones over the committed ones, and sign-off fails when the two differ. The LEF merge refuses a MACRO whose pins or size differ from the cell table, and then leaves the old file in place. The characteriser runs the extracted netlist of each cell with the continuous models of libs.tech/combined, one single-threaded ngspice process per cell, corner and related pin. The reference manual in doc/library.rst gives its definitions, and doc/device_models.rst the device model study.
 
 ## Verilog models
 
@@ -76,9 +76,12 @@ Run the tests and sign-off:
 | bins | reports/bins.csv, the device model study, with its decks and logs under build/bins/ |
 | ladder | checks every extracted device against the bins of both model sets |
 | sizing | reports/sizing.md, the carry sizing sweep |
+| density | reports/density.md, a dense 64-bit chain of trecs_maj3i_1 routed once in build/density/, outside CI |
 | blocks | build/blocks/NAME/ for every block, one flow run folder each, NUM_CORES threads per flow (2 by default) |
 | schematics | build/schematics/NAME.spice, each block's schematic from its structural Verilog |
 | views | the committed LEF, Liberty and Verilog, from build/ |
 | test | the tcltest suites, then `signoff run signoff/trecs.toml` |
+
+A cell's rule fails when Magic loads a technology other than sky130A, when a layout script names a layer that Magic does not know, and when Magic does not rewrite both of the cell's views. It prints the cause, with the script's line where there is one, and leaves no target behind. Magic's whole log is in build/logs/CELL.magic.log.
 
 `.ci/run` installs what it uses, runs both commands with an empty home folder, and prints each step's time and the pending list.
