@@ -7,34 +7,16 @@ set cell trecs_xor2_1
 set gds build/gds/$cell.gds
 set lef build/lef/cells/$cell.lef
 
-# The copy holds only what the cell rule reads, in a folder whose name holds a dot.
+source tests/scratch.tcl
+
+# The copy's folder name holds a dot.
 proc copy_project {name {patch {}}} {
     global scratch cases
-    set copy [file join $scratch $name trecs-0.1]
-    file delete -force $copy
-    file mkdir $copy
-    foreach part {Makefile cells tcl} {
-        file copy $part $copy
-    }
+    set copy [scratch_copy [file join $scratch $name trecs-0.1]]
     if {$patch ne ""} {
         exec patch -s -p1 -d $copy -i [file join $cases $patch.patch]
     }
     return $copy
-}
-
-# Runs make in the copy, under the environment given, and returns its exit
-# status and the lines it printed.
-proc build {copy arguments {environment {}}} {
-    set command [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL {*}$environment make -s --no-print-directory -C $copy {*}$arguments]
-    set status 0
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "make did not run: $output"
-        }
-        set status [lindex $code 2]
-    }
-    return [list $status [split [string trimright $output] \n]]
 }
 
 proc has_line {lines line} {
@@ -64,14 +46,14 @@ proc make_stale {copy} {
 
 test build-1.1 {a cell builds in a dotted path with both views named in full} -body {
     set copy [copy_project dotted]
-    lassign [build $copy $gds] status lines
+    lassign [scratch_make $copy $gds] status lines
     list $status [is_gds $copy/$gds] [file exists $copy/build/gds/$cell] [file size $copy/$lef]
 } -match regexp -result {^0 1 0 [1-9][0-9]*$}
 
 test build-1.2 {a stale GDS is rewritten after a table change} -body {
     make_stale $copy
     file mtime $copy/cells/library.tcl [clock seconds]
-    lassign [build $copy $gds] status lines
+    lassign [scratch_make $copy $gds] status lines
     list $status [is_gds $copy/$gds]
 } -result {0 1}
 
@@ -79,7 +61,7 @@ test build-1.3 {a GDS written without its extension fails and leaves no target} 
     set copy [copy_project extension gds_name_without_extension]
     file mkdir $copy/build/gds
     make_stale $copy
-    lassign [build $copy $gds] status lines
+    lassign [scratch_make $copy $gds] status lines
     list [expr {$status != 0}] [file exists $copy/$gds] \
         [has_line $lines "magic_cell: $cell: Magic did not write $copy/$gds"]
 } -result {1 0 1}
@@ -88,7 +70,7 @@ test build-1.4 {the rule fails on its own when the target was not rewritten} -bo
     set copy [copy_project unchecked unchecked_gds_name]
     file mkdir $copy/build/gds
     make_stale $copy
-    lassign [build $copy $gds] status lines
+    lassign [scratch_make $copy $gds] status lines
     list [expr {$status != 0}] [file exists $copy/$gds] [has_line $lines "$cell: Magic wrote no $gds"]
 } -result {1 0 1}
 
@@ -97,13 +79,13 @@ test build-1.4 {the rule fails on its own when the target was not rewritten} -bo
 test build-2.1 {a PDK_ROOT without sky130A fails naming it} -body {
     set copy [copy_project nokit]
     file mkdir $copy/nokit
-    lassign [build $copy $gds [list PDK_ROOT=$copy/nokit]] status lines
+    lassign [scratch_make $copy $gds [list PDK_ROOT=$copy/nokit]] status lines
     list [expr {$status != 0}] [file exists $copy/$gds] \
         [has_line $lines "PDK_ROOT '$copy/nokit' holds no sky130A: $copy/nokit/sky130A/libs.tech/magic/sky130A.magicrc does not exist"]
 } -result {1 0 1}
 
 test build-2.2 {an empty PDK_ROOT fails} -body {
-    lassign [build $copy $gds [list PDK_ROOT=]] status lines
+    lassign [scratch_make $copy $gds [list PDK_ROOT=]] status lines
     list [expr {$status != 0}] [file exists $copy/$gds] \
         [has_line $lines "PDK_ROOT '' holds no sky130A: /sky130A/libs.tech/magic/sky130A.magicrc does not exist"]
 } -result {1 0 1}
@@ -112,13 +94,13 @@ test build-2.3 {a startup file that loads another technology leaves neither view
     set startup $copy/nokit/sky130A/libs.tech/magic/sky130A.magicrc
     file mkdir [file dirname $startup]
     close [open $startup w]
-    lassign [build $copy $gds [list PDK_ROOT=$copy/nokit]] status lines
+    lassign [scratch_make $copy $gds [list PDK_ROOT=$copy/nokit]] status lines
     list [expr {$status != 0}] [file exists $copy/$gds] [file exists $copy/$lef] \
         [has_line $lines "magic_cell: $cell: Magic loaded the technology minimum, not sky130A: check PDK_ROOT"]
 } -result {1 0 0 1}
 
 test build-2.4 {the right PDK_ROOT then builds the cell} -body {
-    lassign [build $copy $gds] status lines
+    lassign [scratch_make $copy $gds] status lines
     list $status [is_gds $copy/$gds]
 } -result {0 1}
 
@@ -126,14 +108,14 @@ test build-2.4 {the right PDK_ROOT then builds the cell} -body {
 
 test build-3.1 {an unknown layer stops the build naming the script and line} -body {
     set copy [copy_project layer unknown_layer]
-    lassign [build $copy $gds] status lines
+    lassign [scratch_make $copy $gds] status lines
     list [expr {$status != 0}] [file exists $copy/$gds] \
         [has_line $lines "magic_cell: $cell: cells/$cell/layout.tcl:46: unknown layer lii"]
 } -result {1 0 1}
 
 test build-3.2 {a cell-table error prints the reader's message} -body {
     set copy [copy_project table garbled_table]
-    lassign [build $copy $gds] status lines
+    lassign [scratch_make $copy $gds] status lines
     list [expr {$status != 0}] [file exists $copy/$gds] \
         [has_line $lines "magic_cell: $cell: cell $cell: sites must be a positive whole number, not 'seven'"]
 } -result {1 0 1}
@@ -143,23 +125,23 @@ test build-3.2 {a cell-table error prints the reader's message} -body {
 test build-4.1 {a missing layout script is named} -body {
     set copy [copy_project layout]
     file delete $copy/cells/$cell/layout.tcl
-    lassign [build $copy cells] status lines
+    lassign [scratch_make $copy cells] status lines
     list [expr {$status != 0}] [has_line $lines "cells/$cell has no layout script cells/$cell/layout.tcl"]
 } -result {1 1}
 
 test build-4.2 {a missing schematic is named} -body {
     set copy [copy_project schematic]
     file delete $copy/cells/$cell/$cell.spice
-    lassign [build $copy cells] status lines
+    lassign [scratch_make $copy cells] status lines
     list [expr {$status != 0}] [has_line $lines "cells/$cell has no schematic cells/$cell/$cell.spice"]
 } -result {1 1}
 
 test build-4.3 {an edit of the table reader makes the cells out of date} -body {
     set copy [copy_project reader]
-    lassign [build $copy $gds] built
-    lassign [build $copy [list -q $gds]] before
+    lassign [scratch_make $copy $gds] built
+    lassign [scratch_make $copy [list -q $gds]] before
     file mtime $copy/tcl/trecs/library.tcl [expr {[clock seconds] + 10}]
-    lassign [build $copy [list -q $gds]] after
+    lassign [scratch_make $copy [list -q $gds]] after
     list $built $before $after
 } -result {0 0 1}
 

@@ -72,6 +72,18 @@ test density-3.2 {a cell line of five words fails} -body {
     trecs::density::cells $cases/garbled_cells.txt
 } -returnCodes error -result {tests/cases/density/garbled_cells.txt:1: garbled cell line: carry0 trecs_maj3i_1 0.0000 0.0000 3.2200}
 
+test density-3.3 {an outline of no width fails} -body {
+    trecs::density::cells $cases/flat_cells.txt
+} -returnCodes error -result {tests/cases/density/flat_cells.txt:2: empty outline: drive_a0 sky130_fd_sc_hd__inv_1 3.2200 0.0000 3.2200 2.7200}
+
+test density-3.4 {a word where a corner belongs fails} -body {
+    trecs::density::cells $cases/word_cells.txt
+} -returnCodes error -result {tests/cases/density/word_cells.txt:2: garbled cell line: drive_a0 sky130_fd_sc_hd__inv_1 3.2200 0.0000 4.6000 top}
+
+test density-3.5 {a cell table with no line fails} -body {
+    trecs::density::cells $cases/no_cells.txt
+} -returnCodes error -result {tests/cases/density/no_cells.txt lists no cell}
+
 # access points
 
 test density-4.1 {a missing access table fails} -body {
@@ -81,6 +93,14 @@ test density-4.1 {a missing access table fails} -body {
 test density-4.2 {an access line of five words fails} -body {
     trecs::density::access $cases/garbled_access.txt
 } -returnCodes error -result {tests/cases/density/garbled_access.txt:1: garbled access line: carry0 trecs_maj3i_1 A li1 1.8400}
+
+test density-4.3 {a word where a coordinate belongs fails} -body {
+    trecs::density::access $cases/word_access.txt
+} -returnCodes error -result {tests/cases/density/word_access.txt:1: garbled access line: carry0 trecs_maj3i_1 A li1 one 1.1900}
+
+test density-4.4 {an access table with no line fails} -body {
+    trecs::density::access $cases/no_cells.txt
+} -returnCodes error -result {tests/cases/density/no_cells.txt lists no access point}
 
 set points {
     {carry0 trecs_maj3i_1 Y li1 0.85 0.85}

@@ -5,6 +5,7 @@ package require trecs
 
 set cases tests/cases/layout
 set scratch [file normalize build/tests/layout]
+source tests/scratch.tcl
 
 # Comment lines are left out, so that a width named only in a comment is no width.
 proc width_problems {cell path} {
@@ -46,12 +47,7 @@ proc tree_problems {} {
 # its table. Returns Magic's drc count line, or the error that stopped the build.
 proc build_inverter {nfet pfet} {
     global scratch
-    set copy [file join $scratch $nfet-$pfet]
-    file delete -force $copy
-    file mkdir $copy
-    foreach part {Makefile cells tcl} {
-        file copy $part $copy
-    }
+    set copy [scratch_copy [file join $scratch $nfet-$pfet]]
     set lines {}
     set cell {}
     set count 0
@@ -67,9 +63,9 @@ proc build_inverter {nfet pfet} {
         error "the cell table has $count widths lines for trecs_inv_1"
     }
     trecs::write_file $copy/cells/library.tcl [join $lines \n]
-    set command [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -s --no-print-directory -C $copy build/gds/trecs_inv_1.gds]
-    if {[catch {exec {*}$command 2>@1} output]} {
-        return [lindex [split $output \n] 0]
+    lassign [scratch_make $copy build/gds/trecs_inv_1.gds] status lines
+    if {$status != 0} {
+        return [lindex $lines 0]
     }
     set log [trecs::read_file $copy/build/logs/trecs_inv_1.magic.log]
     if {![regexp -line {^drc: trecs_inv_1 has (\d+) errors} $log -> errors]} {

@@ -105,10 +105,11 @@ proc trecs::density::markers {path} {
     return $markers
 }
 
-# {instance master x1 y1 x2 y2} of each placed instance, in um
-proc trecs::density::cells {path} {
-    set lines [split [text "cell table" $path] \n]
-    set cells {}
+# Rows of six words from a table that first_pass.tcl writes, with numbers
+# at the columns given, as {line_number line words}.
+proc trecs::density::rows {path what columns} {
+    set lines [split [text "$what table" $path] \n]
+    set rows {}
     set number 0
     foreach line $lines {
         incr number
@@ -116,46 +117,42 @@ proc trecs::density::cells {path} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 6} {
-            error "$path:$number: garbled cell line: $line"
-        }
-        foreach value [lrange $words 2 5] {
-            if {![string is double -strict $value]} {
-                error "$path:$number: garbled cell line: $line"
+        set garbled [expr {[llength $words] != 6}]
+        foreach column $columns {
+            if {![string is double -strict [lindex $words $column]]} {
+                set garbled 1
             }
         }
+        if {$garbled} {
+            error "$path:$number: garbled $what line: $line"
+        }
+        lappend rows [list $number $line $words]
+    }
+    if {[llength $rows] == 0} {
+        error "$path lists no [dict get {cell cell access {access point}} $what]"
+    }
+    return $rows
+}
+
+# {instance master x1 y1 x2 y2} of each placed instance, in um
+proc trecs::density::cells {path} {
+    set cells {}
+    foreach row [rows $path cell {2 3 4 5}] {
+        lassign $row number line words
         lassign $words name master x1 y1 x2 y2
         if {$x2 <= $x1 || $y2 <= $y1} {
             error "$path:$number: empty outline: $line"
         }
         lappend cells $words
     }
-    if {[llength $cells] == 0} {
-        error "$path lists no cell"
-    }
     return $cells
 }
 
 # {instance master pin layer x y} of each access point, in um of the master
 proc trecs::density::access {path} {
-    set lines [split [text "access table" $path] \n]
     set points {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 6
-                || ![string is double -strict [lindex $words 4]]
-                || ![string is double -strict [lindex $words 5]]} {
-            error "$path:$number: garbled access line: $line"
-        }
-        lappend points $words
-    }
-    if {[llength $points] == 0} {
-        error "$path lists no access point"
+    foreach row [rows $path access {4 5}] {
+        lappend points [lindex $row 2]
     }
     return $points
 }
