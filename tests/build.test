@@ -110,7 +110,7 @@ test build-3.1 {an unknown layer stops the build naming the script and line} -bo
     set copy [copy_project layer unknown_layer]
     lassign [scratch_make $copy $gds] status lines
     list [expr {$status != 0}] [file exists $copy/$gds] \
-        [has_line $lines "magic_cell: $cell: cells/$cell/layout.tcl:46: unknown layer lii"]
+        [has_line $lines "magic_cell: $cell: cells/$cell/layout.tcl:40: unknown layer lii"]
 } -result {1 0 1}
 
 test build-3.2 {a cell-table error prints the reader's message} -body {

@@ -33,13 +33,7 @@ foreach {left right} {0.135 0.815 1.085 2.195 2.765 4.305 4.575 5.255} {
     rect ndiff $left 0.235 $right $ntop
 }
 rect pdiff 0.135 $pbottom 5.255 2.485
-foreach x $gates {
-    set left [expr {$x - 0.075}]
-    set right [expr {$x + 0.075}]
-    rect poly $left 0.105 $right 2.615
-    rect nfet $left 0.235 $right $ntop
-    rect pfethvt $left $pbottom $right 2.485
-}
+gates $gates $ntop $pbottom
 
 # supply contacts
 foreach x {0.605 1.985 3.235 4.615} {

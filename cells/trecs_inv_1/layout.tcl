@@ -13,9 +13,7 @@ if {$wn > 0.65 || $wp > 1.0} {
 # nfet and pfet under one gate
 rect ndiff 0.21 0.235 0.93 $ntop
 rect pdiff 0.21 $pbottom 0.93 2.485
-rect poly 0.495 0.105 0.645 2.615
-rect nfet 0.495 0.235 0.645 $ntop
-rect pfethvt 0.495 $pbottom 0.645 2.485
+gates 0.57 $ntop $pbottom
 
 # sources to the rails
 diffusion_contacts ndc 0.27 0.275 [expr {$ntop - 0.04}]

@@ -14,13 +14,7 @@ set contacts {0.21 0.765 1.74 2.17 2.60}
 # diffusion and gates
 rect ndiff 0.15 0.235 2.83 $ntop
 rect pdiff 0.15 $pbottom 2.83 2.485
-foreach x $gates {
-    set left [expr {$x - 0.075}]
-    set right [expr {$x + 0.075}]
-    rect poly $left 0.105 $right 2.615
-    rect nfet $left 0.235 $right $ntop
-    rect pfethvt $left $pbottom $right 2.485
-}
+gates $gates $ntop $pbottom
 
 # nfet contacts, the supply columns reaching the rail
 lassign $contacts nx1 y vgnd nx2 vgnd2

@@ -29,13 +29,7 @@ lassign {1.785 1.955} px_low px_high
 rect ndiff 0.15 0.235 3.08 $ntop
 rect pdiff 0.15 $pbottom $break_left 2.485
 rect pdiff $break_right $pbottom 3.08 2.485
-foreach x $gates {
-    set left [expr {$x - 0.075}]
-    set right [expr {$x + 0.075}]
-    rect poly $left 0.105 $right 2.615
-    rect nfet $left 0.235 $right $ntop
-    rect pfethvt $left $pbottom $right 2.485
-}
+gates $gates $ntop $pbottom
 
 # nfet contacts, one per node, below the nor row
 foreach x [list $x0 $x2] {

@@ -52,6 +52,17 @@ proc trecs::paint::rect {layer x1 y1 x2 y2} {
     magic::paint $layer
 }
 
+# One poly gate at each x, crossing both strips, with the devices drawn where it meets them.
+proc trecs::paint::gates {xs ntop pbottom} {
+    foreach x $xs {
+        set left [expr {$x - 0.075}]
+        set right [expr {$x + 0.075}]
+        rect poly $left 0.105 $right 2.615
+        rect nfet $left 0.235 $right $ntop
+        rect pfethvt $left $pbottom $right 2.485
+    }
+}
+
 # contacts and vias
 
 proc trecs::paint::cut {layer x y} {
