@@ -4,6 +4,7 @@ CELLS := $(notdir $(wildcard cells/trecs_*))
 PAINT := tcl/trecs/paint.tcl tcl/trecs/library.tcl tcl/trecs/pkgIndex.tcl tcl/magic_cell.tcl cells/library.tcl
 JOBS ?= $(shell nproc)
 LIBERTY := build/lib/trecs__tt_025C_1v80.lib build/lib/trecs__ss_100C_1v60.lib
+REFERENCE := sky130_fd_sc_hd__maj3_1
 CHARACTERISER := char/characterise.tcl tcl/trecs/characterise.tcl tcl/trecs/liberty.tcl tcl/trecs/netlist.tcl tcl/trecs/spice.tcl spice/.spiceinit
 
 export PDK_ROOT
@@ -47,8 +48,9 @@ build/verilog/trecs.v: cells/library.tcl tcl/write_verilog.tcl tcl/trecs/verilog
 
 extract: build/extracted/stamp
 
+# the PDK's maj3_1 for the reference chain, extracted from the PDK's layout
 build/extracted/stamp: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
-	signoff extract signoff/trecs.toml $(CELLS)
+	signoff extract signoff/trecs.toml $(CELLS) $(REFERENCE)
 	touch $@
 
 # one ngspice process per cell, corner and related pin, JOBS at once
@@ -65,8 +67,7 @@ build/bins/bins.csv: build/extracted/stamp char/bins.tcl tcl/trecs/bins.tcl tcl/
 ladder: build/extracted/stamp
 	tclsh char/ladder.tcl
 
-sizing:
-	signoff extract signoff/trecs.toml sky130_fd_sc_hd__maj3_1
+sizing: build/extracted/stamp
 	tclsh char/sizing.tcl reports/sizing.md
 
 views: lef verilog char bins

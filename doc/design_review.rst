@@ -29,7 +29,7 @@ Findings of the first review
      - The reference chain of kit cells only is refused as a binding bench.
      - high
      - Every chain, the reference too, is driven by trecs_inv_1.
-     - The carry sizing sweep already drives both chains with trecs_inv_1 (reports/sizing.md). The signed-off chain benches come in step 3.
+     - benches/chain_maj3.sp drives its four sky130_fd_sc_hd__maj3_1 through trecs_inv_1 on the measured supply, as benches/chain_mirror.sp drives its four trecs_maj3i_1. Sign-off runs both benches at tt and ss on the extracted cells, and the binding rows chain_maj3_energy_check and chain_mirror_energy_check pass (doc/chains.rst). tests/chain.test checks that each bench instantiates the driver beside its carry cell.
    * - O4
      - Magic's LEF of a row cell without properties has CLASS BLOCK, no SITE and an outline grown by the rails.
      - high
@@ -79,7 +79,7 @@ Findings of the first review
      - The energy estimate compared against C V squared instead of half of it, and summed only the wiring capacitance.
      - medium
      - Half of the switched capacitance times VDD squared, with gate, junction, wiring and load capacitance.
-     - tcl/trecs/estimate.tcl computes the estimate from the model cards of the bins that ngspice chooses, and tests/sizing_check.test holds the sizing sweep's chosen mirror chain to it within 25% (7.50 fJ against an estimate of 6.80 fJ at tt), with a case showing that a factor of 2 falls outside. The comparison on the extracted chain benches comes with step 3.
+     - tcl/trecs/estimate.tcl takes every capacitance of the extracted chain_mirror bench from ngspice itself, the intrinsic terminal charges of two operating points, the overlap and junction capacitances that ngspice prints and the extracted wiring, and adds the 2 fF loads. tests/estimate.test holds the bench's energy_fj at tt to half of that capacitance times VDD squared per edge and stage within 25% (10.24 fJ against 10.83 fJ), and shows that twice the figure and an estimate without the half fall outside (doc/chains.rst).
    * - B4
      - Minimum-width rivals miss the delay goal against the extracted maj3_1 chain.
      - high
@@ -89,7 +89,7 @@ Findings of the first review
      - A window cut only in the quiet tail never moves energy_check_pct past 1%, so the energy window fault is never caught.
      - medium
      - The planted window ends at the 50% point of the falling input edge.
-     - Not built yet. Step 3 of the plan, with the chain benches.
+     - tests/faults/energy_window.patch ends the window of chain_mirror's second energy measure at 4.25 ns, the 50% point of the falling input edge, while the first still runs to 8.2 ns. The fault energy_window of signoff/trecs.toml plants it in a copy of the project, where the row chain_mirror_energy_check fails, and sign-off's faults check passes. In the sign-off run of .ci/run on a clean clone the two measures of the planted copy parted by 52.3% at tt and 52.5% at ss.
 
 Cases of the second reading
 ---------------------------

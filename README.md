@@ -22,6 +22,15 @@ Each rival carry chain is built into a 4-bit incrementer block, {CO, S} = A + B 
 | trecs_inc4_mirror | the mirror rival, 18 TRECS cells | a cell with row = false: drc, lvs, pex, logic |
 | trecs_inc4_rivals | every rival built so far | the routed block |
 
+## Carry benches
+
+Each carry chain is measured by a bench of four carry cells in series, driven by trecs_inv_1 on the measured supply with 2 fF on every carry node. Sign-off runs the benches at tt and ss on the extracted cells and judges their rows and goals. doc/chains.rst gives the definitions and the signed-off figures.
+
+| bench | deck | cells |
+|---|---|---|
+| chain_mirror | benches/chain_mirror.sp | 4 x trecs_maj3i_1 |
+| chain_maj3 | benches/chain_maj3.sp | 4 x sky130_fd_sc_hd__maj3_1, the reference |
+
 ## Views
 
 | view | file | written by |
@@ -52,7 +61,7 @@ The load is about four inputs of drive-1 hd cells, whose median pin capacitance 
 
 ## Tools
 
-The build needs Magic, ngspice, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (/opt/orfs/flow by default), tclsh 8.6 with tcllib, GNU make and the PDK under `PDK_ROOT` (sky130A). It also needs `signoff`, the sign-off command of this workplace, which judges the library against the specification in `signoff/trecs.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, each of which names what is still missing.
+The build needs Magic, ngspice, Netgen, KLayout, Icarus Verilog, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (/opt/orfs/flow by default), tclsh 8.6 with tcllib, GNU make and the PDK under `PDK_ROOT` (sky130A). It also needs `signoff`, the sign-off command of this workplace, which judges the library against the specification in `signoff/trecs.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, each of which names what is still missing.
 
 Every ngspice run of the project reads `spice/.spiceinit` through `SPICE_USERINIT_DIR`, which the Makefile sets. It selects the same compatibility mode as sign-off, on which the choice of model bin depends.
 
@@ -71,7 +80,7 @@ Run the tests and sign-off:
 | cells | build/gds/CELL.gds, build/mag/CELL.mag and build/lef/cells/CELL.lef, one Magic process per cell |
 | lef | build/lef/trecs.lef |
 | verilog | build/verilog/trecs.v |
-| extract | build/extracted/CELL.spice, by `signoff extract` |
+| extract | build/extracted/CELL.spice for every cell and for sky130_fd_sc_hd__maj3_1, by `signoff extract` |
 | char | build/lib/trecs__tt_025C_1v80.lib and build/lib/trecs__ss_100C_1v60.lib, JOBS ngspice processes at once (the core count by default) |
 | bins | reports/bins.csv, the device model study, with its decks and logs under build/bins/ |
 | ladder | checks every extracted device against the bins of both model sets |
