@@ -1,6 +1,6 @@
 chain_maj3: four sky130_fd_sc_hd__maj3_1 carrying in series, driven by trecs_inv_1
 
-* default for a run by hand, replaced by sign-off's corner
+* default for a run by hand, which the corner's later .param overrides
 .param vdd=1.8
 
 * measured supply and its copy onto 1 pF

@@ -45,6 +45,10 @@ namespace eval ::trecs::test::chain {
             [llength [lsearch -all -regexp $lines {^\.subckt }]] [lsearch -inline -regexp $lines {^\.temp }]
     } -result {{{.param vdd=1.8} {.param vdd=1.60}} .end 1 2 {.temp 100}}
 
+    test chain-deck-4 {lines given go after the corner's supply and before the end} -body {
+        lrange [split [string trim [trecs::chain::deck chain_mirror tt {.control op .endc}]] \n] end-4 end
+    } -result {{.param vdd=1.80} .control op .endc .end}
+
     # figures
     test chain-figures-1 {the figures of a whole log} -body {
         figures good.txt

@@ -51,7 +51,7 @@ namespace eval ::trecs::test::estimate {
         variable cell
         set ports [string tolower [dict get [trecs::netlist::read [trecs::netlist::extracted $cell] $cell] ports]]
         set result [dict create]
-        foreach statement [trecs::netlist::statements [join [lrange [split [bench_text] \n] 1 end] \n]] {
+        foreach statement [trecs::chain::statements [bench_text]] {
             set words [regexp -all -inline {\S+} [string tolower $statement]]
             if {![string match x* [lindex $words 0]] || [lindex $words end] ne $cell} {
                 continue
@@ -134,7 +134,7 @@ namespace eval ::trecs::test::estimate {
             regexp {^swing_(x\w+)_(\w+)$} $name -> instance node
             lappend lines ".meas tran $name pp v($instance.$node) from=[ns $trecs::sizing::window] to=$stop"
         }
-        return [trecs::estimate::extend $bench $corner $lines]
+        return [trecs::chain::deck $bench $corner $lines]
     }
 
     # runs

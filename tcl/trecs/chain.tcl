@@ -10,11 +10,15 @@ proc trecs::chain::bench_path {bench} {
     return $path
 }
 
+# A bench's statements after its title line.
+proc trecs::chain::statements {text} {
+    return [trecs::netlist::statements [join [lrange [split $text \n] 1 end] \n]]
+}
+
 # Cells that a bench deck instantiates, in order of first use.
 proc trecs::chain::cells {path} {
     set cells {}
-    set lines [lrange [split [trecs::read_file $path] \n] 1 end]
-    foreach statement [trecs::netlist::statements [join $lines \n]] {
+    foreach statement [statements [trecs::read_file $path]] {
         set words [regexp -all -inline {\S+} $statement]
         if {[string match -nocase x* [lindex $words 0]]} {
             set cell [lindex $words end]
@@ -29,15 +33,20 @@ proc trecs::chain::cells {path} {
     return $cells
 }
 
-# The bench as sign-off runs it, on the extracted netlist of every cell. The
-# corner's supply comes after the bench's own default, since ngspice keeps
-# the last .param of a name.
-proc trecs::chain::deck {bench corner} {
+proc trecs::chain::corner {corner} {
     set corners $::trecs::sizing::corners
     if {![dict exists $corners $corner]} {
         error "unknown corner '$corner', not one of [join [dict keys $corners] {, }]"
     }
-    set settings [dict get $corners $corner]
+    return [dict get $corners $corner]
+}
+
+# The bench as sign-off runs it, on the extracted netlist of every cell,
+# with any lines given added before its .end. The corner's supply comes
+# after the bench's own default, since ngspice keeps the last .param of a
+# name.
+proc trecs::chain::deck {bench corner {extra {}}} {
+    set settings [corner $corner]
     set path [bench_path $bench]
     set text [trecs::read_file $path]
     set lines [list "* $bench at $corner"]
@@ -51,7 +60,7 @@ proc trecs::chain::deck {bench corner} {
             lappend lines $line
         }
     }
-    lappend lines ".param vdd=[dict get $settings vdd]" .end
+    lappend lines ".param vdd=[dict get $settings vdd]" {*}$extra .end
     return "[join $lines \n]\n"
 }
 

@@ -31,7 +31,7 @@ namespace eval trecs::estimate {
 proc trecs::estimate::topology {text} {
     set result [dict create devices {} capacitors {}]
     set cells [dict create]
-    foreach statement [trecs::netlist::statements [join [lrange [split $text \n] 1 end] \n]] {
+    foreach statement [trecs::chain::statements $text] {
         set words [regexp -all -inline {\S+} [string tolower $statement]]
         set name [lindex $words 0]
         switch -glob -- $name {
@@ -155,20 +155,7 @@ proc trecs::estimate::vectors {touching} {
 # operating points
 
 proc trecs::estimate::supply {corner} {
-    set corners $trecs::sizing::corners
-    if {![dict exists $corners $corner]} {
-        error "unknown corner '$corner', not one of [join [dict keys $corners] {, }]"
-    }
-    return [dict get $corners $corner vdd]
-}
-
-# The bench's deck as sign-off runs it, with lines added before its .end.
-proc trecs::estimate::extend {bench corner lines} {
-    set deck [split [string trimright [trecs::chain::deck $bench $corner] \n] \n]
-    if {![string equal -nocase [string trim [lindex $deck end]] .end]} {
-        error "the deck of $bench does not end with .end"
-    }
-    return "[join [concat [lrange $deck 0 end-1] $lines .end] \n]\n"
+    return [dict get [trecs::chain::corner $corner] vdd]
 }
 
 # A control block that sets the carry in low and then high and prints each
@@ -190,7 +177,7 @@ proc trecs::estimate::deck {bench corner source names} {
         }
     }
     lappend lines quit .endc
-    return [extend $bench $corner $lines]
+    return [trecs::chain::deck $bench $corner $lines]
 }
 
 # Values of each state, as state -> vector -> number. Every line must be a

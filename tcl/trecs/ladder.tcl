@@ -17,32 +17,6 @@ namespace eval trecs::ladder {
     # cards start at 0.36 um in both sets, so the library's own devices are
     # checked by name as well as by ladder.
     variable drawn {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt}
-
-    # spice scale suffixes, with meg and mil ahead of m
-    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-}
-
-proc trecs::ladder::number {text} {
-    variable suffixes
-    set value [string tolower [string trim $text]]
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $value -> mantissa suffix]} {
-        error "'$text' is not a number"
-    }
-    set scale 1.0
-    if {$suffix ne ""} {
-        set found 0
-        foreach {name factor} $suffixes {
-            if {[string match $name* $suffix]} {
-                set scale $factor
-                set found 1
-                break
-            }
-        }
-        if {!$found} {
-            error "'$text' is not a number"
-        }
-    }
-    return [expr {double($mantissa) * $scale}]
 }
 
 proc trecs::ladder::folders {} {
@@ -257,7 +231,7 @@ proc trecs::ladder::read_set {name folder} {
     }
     foreach item $scales {
         lassign $item file text
-        if {[catch {number $text} value]} {
+        if {[catch {trecs::spice::scaled $text} value]} {
             error "$file: .option scale=$text is not a number"
         }
         if {abs($value - $scale) > 1e-9 * $scale} {
@@ -370,7 +344,7 @@ proc trecs::ladder::edges {models cards} {
                 error "card $card of the $name models gives $key [expr {[llength $found] / 2}] times"
             }
             set text [lindex $found 1]
-            if {[catch {number $text} metres]} {
+            if {[catch {trecs::spice::scaled $text} metres]} {
                 error "card $card of the $name models gives $key as '$text', not a number"
             }
             lappend bin [expr {$metres / $scale}]

@@ -2,6 +2,9 @@ namespace eval trecs::spice {
     variable compatibility "Compatibility modes selected: hs a"
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
+    # scale suffixes, with meg and mil ahead of m
+    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+
     # refusing lines, in any case
     variable refusals {
         {^\s*error\M}
@@ -12,6 +15,30 @@ namespace eval trecs::spice {
         {can't find model}
         {unknown subckt}
     }
+}
+
+# A number as ngspice reads it, with any scale suffix applied.
+proc trecs::spice::scaled {text} {
+    variable suffixes
+    set value [string tolower [string trim $text]]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $value -> mantissa suffix]} {
+        error "'$text' is not a number"
+    }
+    set scale 1.0
+    if {$suffix ne ""} {
+        set found 0
+        foreach {name factor} $suffixes {
+            if {[string match $name* $suffix]} {
+                set scale $factor
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "'$text' is not a number"
+        }
+    }
+    return [expr {double($mantissa) * $scale}]
 }
 
 proc trecs::spice::userinit_dir {} {

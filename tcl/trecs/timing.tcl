@@ -36,7 +36,7 @@ proc trecs::timing::chain {path} {
     # cells and loads
     set instances {}
     set capacitors {}
-    foreach statement [lrange [trecs::netlist::statements [trecs::read_file $path]] 1 end] {
+    foreach statement [trecs::chain::statements [trecs::read_file $path]] {
         set words [regexp -all -inline {\S+} $statement]
         set name [lindex $words 0]
         if {[string match -nocase x* $name]} {
