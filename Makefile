@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(notdir $(wildcard cells/trecs_*))
+CELL_SCHEMATICS := $(CELLS:%=build/schematics/%.spice)
 PAINT := tcl/trecs/paint.tcl tcl/trecs/library.tcl tcl/trecs/pkgIndex.tcl tcl/magic_cell.tcl cells/library.tcl
 JOBS ?= $(shell nproc)
 LIBERTY := build/lib/trecs__tt_025C_1v80.lib build/lib/trecs__ss_100C_1v60.lib
@@ -36,6 +37,10 @@ cells/%/layout.tcl:
 cells/%.spice:
 	@echo "$(@D) has no schematic $@"; exit 1
 
+# cell schematics with the widths of the cell table filled in, which sign-off reads
+$(CELL_SCHEMATICS): build/schematics/%.spice: cells/$$*/$$*.spice cells/library.tcl tcl/write_schematic.tcl tcl/trecs/library.tcl
+	tclsh tcl/write_schematic.tcl $* $@
+
 lef: build/lef/trecs.lef
 
 build/lef/trecs.lef: $(CELLS:%=build/gds/%.gds) tcl/write_lef.tcl tcl/trecs/lef.tcl cells/library.tcl
@@ -49,7 +54,7 @@ build/verilog/trecs.v: cells/library.tcl tcl/write_verilog.tcl tcl/trecs/verilog
 extract: build/extracted/stamp
 
 # the PDK's maj3_1 for the reference chain, extracted from the PDK's layout
-build/extracted/stamp: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+build/extracted/stamp: $(CELLS:%=build/gds/%.gds) $(CELL_SCHEMATICS)
 	signoff extract signoff/trecs.toml $(CELLS) $(REFERENCE)
 	touch $@
 
@@ -67,8 +72,9 @@ build/bins/bins.csv: build/extracted/stamp char/bins.tcl tcl/trecs/bins.tcl tcl/
 ladder: build/extracted/stamp
 	tclsh char/ladder.tcl
 
+# every point of the carry sizing grid drawn, checked, extracted and simulated in build/sizing/
 sizing: build/extracted/stamp
-	tclsh char/sizing.tcl reports/sizing.md
+	tclsh char/sizing.tcl -jobs $(JOBS) reports/sizing.md
 
 views: lef verilog char bins
 	cp build/lef/trecs.lef lef/trecs.lef
@@ -100,8 +106,8 @@ block_reports = build/blocks/$(1)/reports/sky130hd/$(1)/base
 
 blocks: $(foreach block,$(BLOCKS),build/blocks/$(block)/$(block).gds)
 
-# block schematics, written from the structural Verilog and never from the layout
-schematics: $(foreach block,$(BLOCKS),build/schematics/$(block).spice)
+# cell and block schematics, each block's written from its structural Verilog and never from the layout
+schematics: $(CELL_SCHEMATICS) $(foreach block,$(BLOCKS),build/schematics/$(block).spice)
 
 build/schematics/%.spice: tcl/write_block_schematic.tcl tcl/trecs/structural.tcl cells/library.tcl $$(call block_netlists,$$*) $$(wildcard cells/*/*.spice)
 	@mkdir -p build/schematics

@@ -26,10 +26,11 @@ trecs::cell trecs_ha_1 {
     widths   {nfet 0.42 pfet 0.64}
 }
 
+# One width per group of the carry sizing sweep, chosen in reports/sizing.md.
 trecs::cell trecs_maj3i_1 {
     sites    7
     inputs   {A B C}
     outputs  {Y}
     function {Y {!((A&B)|(A&C)|(B&C))}}
-    widths   {nfet 0.42 pfet 0.42}
+    widths   {n_carry 0.42 n_rest 0.42 p_carry 0.64 p_rest 0.42}
 }

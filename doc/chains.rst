@@ -69,7 +69,7 @@ The first energy measure integrates the current of Vpwr with `.meas integ`. The 
 Transient tolerances
 --------------------
 
-Both decks set chgtol = 1e-16 and trtol = 1. At ngspice's default chgtol of 1e-14 C, which exceeds the charge of every node of a chain, the truncation error control never acts and the steps ride the 50 ps ceiling. The runs below show the need. Each is a deck that tcl/trecs/chain.tcl writes for the bench, run by ngspice 45 under spice/.spiceinit, once as written, once with its .options line taken out, and once with steps of at most 1 ps.
+Both decks set chgtol = 1e-16 and trtol = 1. At ngspice's default chgtol of 1e-14 C, which exceeds the charge of every node of a chain, the truncation error control never acts and the steps ride the 50 ps ceiling. The runs below show the need. Each is a deck that tcl/trecs/chain.tcl writes for the bench, run by ngspice 45 under spice/.spiceinit, once as written, once with its .options line taken out, and once with steps of at most 1 ps. The chain_mirror runs were made at the previous landing, with every device of trecs_maj3i_1 at 0.42 um.
 
 .. list-table::
    :header-rows: 1
@@ -127,17 +127,17 @@ The figures below are those of `signoff run signoff/trecs.toml` (signoff 1.6c) i
      -
      -
    * - 4 x trecs_maj3i_1
-     - 690.7
-     - 1261.7
-     - 10.24
-     - 8.18
-     - 0.540, 0.559
-     - 0.443, 0.445
-     - 0.239, 0.249
+     - 546.6
+     - 919.1
+     - 10.88
+     - 8.72
+     - 0.427, 0.407
+     - 0.471, 0.474
+     - 0.201, 0.193
 
-The goals are at most 0.5 of the reference delay, 0.6 of its energy and 0.25 of its energy-delay product. The mirror meets the energy and EDP goals and misses the delay goal at both corners, so the rows mirror_delay_vs_maj3_tt and mirror_delay_vs_maj3_ss stand in signoff/pending until the mirror is sized on its extracted layout. Sign-off computes each ratio from its own rows.
+The goals are at most 0.5 of the reference delay, 0.6 of its energy and 0.25 of its energy-delay product, and the mirror meets all three at both corners. Its widths come from the carry sizing sweep of reports/sizing.md, whose rule asks for at most 0.45 of the reference delay. Sign-off computes each ratio from its own rows.
 
-The figures measured at review for these chains were 682 ps and 1246 ps, 9.8 fJ and 7.8 fJ for the mirror, and 1280 ps and 22.8 fJ at tt for the reference. Two differences account for the gap at tt, and with both undone the decks give the review's figures again. The decks that `signoff sim signoff/trecs.toml BENCH --corner tt` writes, run again with the schematic of trecs_inv_1 as the driver in place of its extracted netlist, gave 1279.4 ps and 22.73 fJ for the reference and 689.9 ps and 9.88 fJ for the mirror. With the layout of trecs_maj3i_1 from before its B and Y pins moved onto tracks of their own as well (commit 9fd50b4, built and extracted by `signoff extract`), the mirror gave 682.3 ps and 9.78 fJ. The extracted driver thus adds about 0.37 fJ to each chain through its drain and source areas, and the present layout of trecs_maj3i_1 adds 7.6 ps and 0.1 fJ through the wiring that moved with those pins.
+With every device at 0.42 um, point p001 of that sweep, the mirror reaches 690.7 ps and 1261.7 ps, 0.540 and 0.559 of the reference. The review measured 682 ps and 9.8 fJ at tt for those widths, against 690.7 ps and 10.24 fJ here. At the previous landing the decks that `signoff sim signoff/trecs.toml BENCH --corner tt` writes were run again with the schematic of trecs_inv_1 as the driver, and with the layout of trecs_maj3i_1 from commit 9fd50b4, before its B and Y pins moved onto tracks of their own. Those runs gave 682.3 ps and 9.78 fJ, so the extracted driver adds about 0.37 fJ to each chain through its drain and source areas, and the pins' wiring adds 7.6 ps and 0.1 fJ.
 
 Independent estimates
 ---------------------
@@ -159,14 +159,14 @@ tests/delay_estimate.test runs each bench at tt with tcl/trecs/chain.tcl and tim
      - Difference
    * - chain_mirror
      - fall
-     - 690.7
-     - 751.6
-     - -8.1%
+     - 546.6
+     - 568.6
+     - -3.9%
    * - chain_mirror
      - rise
-     - 685.2
-     - 667.3
-     - +2.7%
+     - 545.0
+     - 518.4
+     - +5.1%
    * - chain_maj3
      - fall
      - 1279.9
@@ -178,7 +178,7 @@ tests/delay_estimate.test runs each bench at tt with tcl/trecs/chain.tcl and tim
      - 680.4
      - +5.3%
 
-The two edges of the mirror chain differ by under 1%, so only chain_maj3, whose falling carry takes 1.8 times its rising one, shows that a swapped edge falls outside the band. The test plants both that swap and a factor of 2. OpenSTA's falling mirror path is 8.8% slower than the bench because the Liberty takes the C arc of trecs_maj3i_1 at its slowest side state, while the bench alternates A and B from stage to stage.
+The two edges of the mirror chain differ by under 1%, so only chain_maj3, whose falling carry takes 1.8 times its rising one, shows that a swapped edge falls outside the band. The test plants both that swap and a factor of 2. OpenSTA's falling mirror path is 4.0% slower than the bench because the Liberty takes the C arc of trecs_maj3i_1 at its slowest side state, while the bench alternates A and B from stage to stage.
 
 Energy
 ~~~~~~
@@ -201,7 +201,7 @@ tests/estimate.test runs chain_mirror at tt and compares energy_fj with half the
    * - Load
      - the bench's 2 fF capacitors
 
-Each capacitance counts C times the change of voltage across it at each switched end, so one between two carries that move apart counts four times over. The test writes its figures to build/tests/estimate/figures.txt. In the run of .ci/run on a clean clone on 2026-12-21 the switched capacitance came to 26.75 fF, which gives 10.83 fJ, and the bench's 10.24 fJ lies 5.4% below it.
+Each capacitance counts C times the change of voltage across it at each switched end, so one between two carries that move apart counts four times over. The test writes its figures to build/tests/estimate/figures.txt. In the run of .ci/run on a clean clone on 2026-12-21 the switched capacitance came to 28.42 fF, which gives 11.51 fJ, and the bench's 10.88 fJ lies 5.5% below it.
 
 .. list-table::
    :header-rows: 1
@@ -214,28 +214,28 @@ Each capacitance counts C times the change of voltage across it at each switched
      - Junction fF
    * - c0
      - 0
-     - 0.823
-     - 1.239
-     - 0.880
+     - 0.793
+     - 1.429
+     - 0.930
      - 0.843
    * - c1 and c3, each
      - 2
-     - 0.934
-     - 1.118
-     - 0.814
-     - 0.800
+     - 0.902
+     - 1.387
+     - 0.899
+     - 0.895
    * - c2
      - 2
-     - 0.934
-     - 1.104
-     - 0.813
-     - 0.800
+     - 0.902
+     - 1.373
+     - 0.898
+     - 0.895
    * - c4
      - 2
-     - 0.492
-     - 0.422
-     - 0.406
-     - 0.800
+     - 0.490
+     - 0.501
+     - 0.440
+     - 0.895
    * - x1.pg and x3.pg, each
      - 0
      - 0.006
@@ -249,4 +249,4 @@ Each capacitance counts C times the change of voltage across it at each switched
      - 0.157
      - 0.223
 
-Twice energy_fj misses by +89% and an estimate without the half by -53%, and the test holds both outside the band. It also measures each stage of the chain and checks that the stage delays add up to the bench's within 2%. Stage edges taken with the wrong sense fail there, the rising ones in ngspice and the falling ones as stages longer than the whole chain.
+Twice energy_fj misses by +89% and an estimate without the half by -53%, and the test holds both outside the band. The test also builds and extracts one point of the carry sizing sweep, with every device at its widest (nfets 0.65 um, pfets 1.0 um), as the sweep builds it, and holds that point's energy_fj at tt to its own estimate within 25%. In the same run it gave 14.16 fJ against an estimate of 15.04 fJ, 5.9% below, and its estimate must exceed that of the committed widths. It also measures each stage of the chain and checks that the stage delays add up to the bench's within 2%. Stage edges taken with the wrong sense fail there, the rising ones in ngspice and the falling ones as stages longer than the whole chain.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan's design review came before any design work. The project keeps this table of what each finding asked for and what now covers it. A second reading of the plan raised four more cases, which follow the first table. Severity is high where the finding would stop a check or the study from ever passing, medium where it would give a wrong figure, and low where it costs time only.
+The plan's design review came before any design work. The project keeps this table of what each finding asked for and what now covers it. A second reading of the plan raised four more cases, which follow the first table, and the review after the first landing raised four findings, R1 to R4, in the last table. Severity is high where the finding would stop a check or the study from ever passing, medium where it would give a wrong figure, and low where it costs time only.
 
 Findings of the first review
 ----------------------------
@@ -79,12 +79,12 @@ Findings of the first review
      - The energy estimate compared against C V squared instead of half of it, and summed only the wiring capacitance.
      - medium
      - Half of the switched capacitance times VDD squared, with gate, junction, wiring and load capacitance.
-     - tcl/trecs/estimate.tcl takes every capacitance of the extracted chain_mirror bench from ngspice itself, the intrinsic terminal charges of two operating points, the overlap and junction capacitances that ngspice prints and the extracted wiring, and adds the 2 fF loads. tests/estimate.test holds the bench's energy_fj at tt to half of that capacitance times VDD squared per edge and stage within 25% (10.24 fJ against 10.83 fJ), and shows that twice the figure and an estimate without the half fall outside (doc/chains.rst).
+     - tcl/trecs/estimate.tcl takes every capacitance of the extracted chain_mirror bench from ngspice itself, the intrinsic terminal charges of two operating points, the overlap and junction capacitances that ngspice prints and the extracted wiring, and adds the 2 fF loads. tests/estimate.test holds the bench's energy_fj at tt to half of that capacitance times VDD squared per edge and stage within 25% (10.88 fJ against 11.51 fJ), and shows that twice the figure and an estimate without the half fall outside (doc/chains.rst).
    * - B4
      - Minimum-width rivals miss the delay goal against the extracted maj3_1 chain.
      - high
      - A sizing sweep against the extracted reference sets the widths before layout.
-     - The sweep of make sizing, whose table and chosen widths are in reports/sizing.md. Its selection is tested in tests/sizing.test. That run put the extracted maj3_1 chain at 1279 ps and 22.7 fJ at tt and 2255 ps and 18.1 fJ at ss, near the finding's figures, but the minimum-width mirror schematic reached 0.41 of the reference delay at tt and 0.42 at ss, inside the goal, where the finding reports a miss. The side inputs move the reference by up to a fifth (1280 ps with A high and B low on every stage, 1559 ps with the reverse), so the chain benches must use the sweep's pattern.
+     - The sweep of make sizing, whose table and chosen widths are in reports/sizing.md, sizes on extracted layouts since the review after the first landing (R1, R2). Its selection is tested in tests/sizing.test. The minimum-width mirror of that sweep, point p001, reaches 0.540 of the reference delay at tt and 0.559 at ss once extracted, where its schematic gave 0.41, so the finding held once the layout was counted. The chosen point, with 0.64 um pfets on the carry path, reaches 0.427 and 0.407. The side inputs move the reference by up to a fifth (1280 ps with A high and B low on every stage, 1559 ps with the reverse), so the chain benches use the sweep's pattern.
    * - B5
      - A window cut only in the quiet tail never moves energy_check_pct past 1%, so the energy window fault is never caught.
      - medium
@@ -112,7 +112,7 @@ Cases of the second reading
      - Each rival sized only to pass the delay goal lets the ranking follow where each sweep stopped, not the topology.
      - high
      - Every rival is sized by one rule, least energy at one stated chain delay with the same loads, given in reports/sizing.md.
-     - The case held. In the sweep of make sizing (reports/sizing.md, points p004 and p001) the plan's 0.84 um pull-ups give 0.31 of the reference delay at 0.40 of its energy, while all devices at 0.42 um give 0.41 at 0.33, so a faster sizing costs the mirror energy that a slower rival would not pay. The sweep applies the rule, the rows of the gp and tg cells in signoff/pending carry it, and the row of the mirror's chain bench asks that the extracted delay be shown within the target.
+     - The case held. In the extracted sweep of make sizing (reports/sizing.md, points p005 and p001) the plan's 0.84 um pull-ups give 0.400 of the reference delay at 0.523 of its energy at tt, while all devices at 0.42 um give 0.540 at 0.443, so a faster sizing costs the mirror energy that a slower rival would not pay. The sweep applies the rule, and the rows of the gp and tg cells in signoff/pending carry it.
    * - 3
      - One placement per rival cannot tell the topology apart from the luck of one placement, since the wiring can outweigh the carry cells.
      - medium
@@ -123,3 +123,36 @@ Cases of the second reading
      - medium
      - Every block input is driven through trecs_inv_1 on the measured supply, as in the chain benches.
      - Not built yet. The rows of the three block benches in signoff/pending carry the rule.
+
+Findings of the review after the first landing
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sweep cannot extract any point but the committed one, because `signoff extract` runs LVS against a schematic with fixed widths, and the cell table holds one nfet and one pfet width while the schematic sweep sized four groups.
+     - high
+     - One width for each sized group in cells/library.tcl, taken by the layout script and the schematic alike, and each point built and extracted in its own folder with its own schematic.
+     - trecs_maj3i_1 has the widths n_carry, n_rest, p_carry and p_rest in cells/library.tcl, and its schematic names them as w={NAME}, which tcl/write_schematic.tcl fills in for the build and trecs::schematic for each point. make sizing builds every point in build/sizing/POINT/ and extracts it with `signoff extract` against that point's schematic, and the run that reports/sizing.md names extracted all 47 points. tests/library.test covers the filled schematics, sizing-build-5 of tests/sizing.test a point's schematic and sign-off configuration, and sizing-build-3 a point whose schematic does not match its layout, which is dropped at its extraction.
+   * - R2
+     - trecs_maj3i_1's layout is DRC-clean at 2 of 24 width pairs, because the B riser passes 0.045 um from the contact columns at wide pfets, and `signoff extract` runs no DRC.
+     - high
+     - Each point checked by DRC and dropped and listed on an error, and the layout kept 0.17 um from the contact columns to the risers and rails at every grid width, in 7 sites.
+     - cells/trecs_maj3i_1/layout.tcl stops its contact columns 0.17 um of li short of the gate row at every width, reaches the second B gate's strap on metal1 from a via on its gate contact, and steps each diffusion strip between the carry and the other devices where poly.4 and poly.7 allow. Each point passes sign-off's drc (the kit's KLayout deck and Magic's full rules, between taps) in its own folder before it is extracted, and in the run that reports/sizing.md names none of the 47 points was dropped. sizing-build-2 plants an li.3 error and sizing-build-1 draws a point too wide for the row, and the sweep drops both. The grid stops nfets at 0.65 um, as reports/sizing.md explains.
+   * - R3
+     - OR_SEED reaches only the detailed router, so every seed gives the same placement and the spread over seeds is near zero.
+     - medium
+     - The study varies the placement itself, and a test shows that two settings give different DEF placements.
+     - Not built yet. Step 6 of the plan's order of work, the block benches and the study tables, takes it, and the row release1:doc:study_tables in signoff/pending holds it open.
+   * - R4
+     - chain_tg holds P at 1, so the tg mux's select inverter never switches and the sizing rule would choose its width by leakage or by point order.
+     - medium
+     - The select inverter is fixed at 0.42 um outside the sweep and recorded, and its effect is read from the block benches.
+     - Not built yet. Step 5 of the plan's order of work, the tg rival, takes it, and the row release1:cell:trecs_tgmux2i_1 in signoff/pending holds it open.

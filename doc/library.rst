@@ -91,14 +91,39 @@ Each type of device lies in one diffusion strip, with the gates in the order C, 
    * - pfet
      - px, C, Y, B, pg, A, VPWR, A, px, B, VPWR
 
-The two A gates share a poly bar and one contact. The two B gates are joined by metal1 above the row of gate contacts, and that metal1 is part of pin B. The inner nodes nx and px each join two contacts of their strip through metal1 running over the strip, which the LEF lists as an obstruction. C sits at the strip's end, so no metal crosses its pin. The device widths come from the carry sizing sweep below. The layout script reads them from the cell table, and the schematic states them again, so that LVS compares the two.
+The devices are sized in four groups, each a width of the cell table. The carry devices are those of the path from C to Y and the devices gated by A and B in parallel beside it. The others form the series stack of A and B.
 
-The gate contacts of A, B and C lie in one row, and the 1.19 um metal1 track crosses the li1 pads of A and C. The metal1 of B is centred on the 1.53 um track. Its two contacts' metal1 spans 1.415 to 1.645 um, and the strap between them 1.46 to 1.60 um, so that a wire on either neighbouring track passes it and a via of A on the 1.19 um track keeps 0.14 um from it. Y has a via of its own below the row, an mcon at x = 0.85 um on the 0.85 um track, whose metal1 spans 0.705 to 0.995 um across and 0.675 to 0.965 um up. The nx strap is 0.14 um high between its contacts to leave room for that metal1, so Y is reached off the track that A and C share. `make density` routes a 64-bit chain of the cell on this layout and writes reports/density.md, which gives the router's violations after each pass, its first-pass markers in each cell and the point at which it reached each pin.
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Width
+   * - n_carry
+     - MNA, MNB, MNC
+     - 0.42 um
+   * - n_rest
+     - MNG, MNH
+     - 0.42 um
+   * - p_carry
+     - MPA, MPB, MPC
+     - 0.64 um
+   * - p_rest
+     - MPG, MPH
+     - 0.42 um
+
+Each strip steps between its carry width and its other width at the Y column and at the supply column between the A gates. A step lies 0.25 um past the wider device's gate (poly.7) and so at least 0.075 um from the narrower one's (poly.4), and the A gates stand 0.33 um apart to leave room for both. A contact column beside a step takes the narrower strip. The layout script reads the four widths from the cell table, and the schematic names each device's group as w={NAME}, so that LVS compares the two at every width.
+
+The two A gates share a poly bar and one contact. The two B gates are joined by metal1 on the 1.53 um track above the row of gate contacts, and that metal1 is part of pin B. The first B gate rises to it on li1 and a via whose metal1 spans 1.415 to 1.645 um. The second has contact columns on both sides, so its via sits on its gate contact in the row and metal1 rises from there to the strap. The strap spans 1.46 to 1.60 um, so that a via of A on the 1.19 um track keeps 0.14 um from it. The inner nodes nx and px each join two contacts of their strip through metal1 running over the strip, which the LEF lists as an obstruction. C sits at the strip's end, so no metal crosses its pin.
+
+The gate contacts of A, B and C lie in one row centred on the 1.19 um metal1 track, which crosses the li1 pads of A and C. A poly contact keeps 0.19 um from n diffusion (licon.14) and 0.235 um from p diffusion (licon.9 with psdm.5a). Pfets wider than 0.975 um therefore move the row down by up to 0.025 um, and the two strips hold at most 1.655 um of width together. The contact columns stop 0.17 um of li1 short of the row's pins and pads at every width, so the contacts of a wide device lie on the part of its strip away from the row. Y has a via of its own below the row, an mcon at x = 0.85 um on the 0.85 um track, whose metal1 spans 0.705 to 0.995 um across and 0.675 to 0.965 um up. The nx strap is 0.14 um high between its contacts to leave room for that metal1, so Y is reached off the track that A and C share. `make density` routes a 64-bit chain of the cell on this layout and writes reports/density.md, which gives the router's violations after each pass, its first-pass markers in each cell and the point at which it reached each pin.
 
 Carry sizing
 ------------
 
-Each rival's carry cell is sized before it is drawn, by a schematic sweep of its four-stage chain against the extracted chain of sky130_fd_sc_hd__maj3_1. Both chains are driven by the schematic of trecs_inv_1 from a 100 ps ramp, with 2 fF on each carry node and the driver on the measured supply. Every rival is sized by the same rule, so that the study compares topologies and not where each sweep stopped. The rule, the table of every point and the chosen widths are in reports/sizing.md, which `make sizing` writes.
+Each rival's carry cell is sized on its extracted layout. `make sizing` draws every point of a grid of widths with the cell's own layout script, as a cell of its own in build/sizing/POINT/. Sign-off's drc checks the point there, `signoff extract` matches it against that point's schematic, and the chain bench runs on it at tt and ss, once on the extracted netlist and once on the schematic. A point whose layout, DRC or extraction fails is dropped and listed, and never simulated. Among the others, the point of least extracted energy at tt whose chain delay is at most 0.45 of the extracted maj3_1 chain's at both tt and ss is chosen. Every rival is sized by the same rule, so that the study compares topologies and not where each sweep stopped.
+
+The grid of trecs_maj3i_1 takes the carry widths from 0.42 to 0.65 um for nfets and from 0.42 to 1.0 um for pfets, with the other groups either equal to them or at 0.42 um, 47 points in all. Wider nfets do not fit the row beside wide pfets, and the pull-up sets the chain's worst edge. reports/sizing.md gives every point's schematic and extracted figures, the dropped points, the chosen widths and the run that made them.
 
 Characterisation
 ----------------

@@ -1,7 +1,9 @@
 set root [pwd]
 lappend auto_path [file join $root tcl]
 
-proc build_cell {root cell} {
+# A build of the sizing sweep names the cell TRECS_NAME, draws it with the
+# widths TRECS_WIDTHS and writes its views to TRECS_OUTPUT.
+proc build_cell {root cell name widths output} {
     package require trecs
 
     # Without the PDK's startup file Magic falls back to its minimum technology.
@@ -12,6 +14,7 @@ proc build_cell {root cell} {
 
     trecs::load_library
     trecs::cell_get $cell sites
+    trecs::set_widths $cell $widths
 
     # ports numbered in the schematic's order
     set schematic [open [file join $root cells $cell $cell.spice]]
@@ -22,10 +25,19 @@ proc build_cell {root cell} {
     }
     set trecs::paint::port_order [string trim $ports]
 
+    if {$output eq {}} {
+        set views [list [file join $root build gds $name.gds] [file join $root build lef cells $name.lef]]
+        set folder [file join $root build mag]
+    } else {
+        set folder [file normalize $output]
+        set views [list [file join $folder $name.gds] [file join $folder $name.lef]]
+    }
+
     # a stale .mag would be loaded and painted over
-    cd [file join $root build mag]
-    file delete -force $cell.mag
-    magic::load $cell
+    file mkdir $folder
+    cd $folder
+    file delete -force $name.mag
+    magic::load $name
     magic::snap internal
     namespace eval trecs::paint [list source [file join $root cells $cell layout.tcl]]
 
@@ -33,16 +45,15 @@ proc build_cell {root cell} {
     magic::drc catchup
     magic::drc check
     set errors [magic::drc list count total]
-    puts "drc: $cell has $errors errors in Magic's default rules"
+    puts "drc: $name has $errors errors in Magic's default rules"
     foreach {rule places} [magic::drc listall why] {
         puts "drc: $rule at [lrange $places 0 3]"
     }
 
     # Magic adds an extension only to a name without a dot, so a dotted
     # checkout path would lose it. Each file is named whole and must be rewritten.
-    set views [list [file join $root build gds $cell.gds] [file join $root build lef cells $cell.lef]]
     file delete -force {*}$views
-    magic::save $cell
+    magic::save $name
     magic::gds write [lindex $views 0]
     magic::lef write [lindex $views 1]
     foreach path $views {
@@ -52,8 +63,12 @@ proc build_cell {root cell} {
     }
 }
 
-if {[catch {build_cell $root $env(TRECS_CELL)} message]} {
-    puts "magic_cell: $env(TRECS_CELL): $message"
+set cell $env(TRECS_CELL)
+set name [expr {[info exists env(TRECS_NAME)] ? $env(TRECS_NAME) : $cell}]
+set widths [expr {[info exists env(TRECS_WIDTHS)] ? $env(TRECS_WIDTHS) : {}}]
+set output [expr {[info exists env(TRECS_OUTPUT)] ? $env(TRECS_OUTPUT) : {}}]
+if {[catch {build_cell $root $cell $name $widths $output} message]} {
+    puts "magic_cell: $name: $message"
     puts stderr $::errorInfo
     exit 1
 }

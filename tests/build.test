@@ -1,5 +1,7 @@
 package require tcltest 2.5
 namespace import tcltest::*
+lappend auto_path tcl
+package require trecs
 
 set cases [file normalize tests/cases/cell_build]
 set scratch [file normalize build/tests/build]
@@ -144,6 +146,47 @@ test build-4.3 {an edit of the table reader makes the cells out of date} -body {
     lassign [scratch_make $copy [list -q $gds]] after
     list $built $before $after
 } -result {0 0 1}
+
+test build-4.4 {a missing schematic is named when its widths are filled in} -body {
+    set copy [copy_project filled]
+    file delete $copy/cells/$cell/$cell.spice
+    lassign [scratch_make $copy build/schematics/$cell.spice] status lines
+    list [expr {$status != 0}] [file exists $copy/build/schematics/$cell.spice] \
+        [has_line $lines "cells/$cell has no schematic cells/$cell/$cell.spice"]
+} -result {1 0 1}
+
+# cell schematics
+
+test build-5.1 {a cell's schematic is written with the table's widths} -body {
+    set copy [copy_project widths]
+    lassign [scratch_make $copy build/schematics/$cell.spice] status
+    set text [trecs::read_file $copy/build/schematics/$cell.spice]
+    list $status [regexp -all {\mw=0\.42 } $text] [regexp -all {\mw=0\.64 } $text] [string first "\{" $text]
+} -result {0 5 5 -1}
+
+test build-5.2 {an edit of the table makes the schematic out of date} -body {
+    lassign [scratch_make $copy [list -q build/schematics/$cell.spice]] before
+    file mtime $copy/cells/library.tcl [expr {[clock seconds] + 10}]
+    lassign [scratch_make $copy [list -q build/schematics/$cell.spice]] after
+    list $before $after
+} -result {0 1}
+
+test build-5.3 {make schematics writes every cell's schematic} -body {
+    file delete -force $copy/build/schematics
+    lassign [scratch_make $copy schematics] status
+    list $status [lsort [glob -tails -directory $copy/build/schematics *.spice]]
+} -result {0 {trecs_ha_1.spice trecs_inv_1.spice trecs_maj3i_1.spice trecs_xor2_1.spice}}
+
+test build-5.4 {a literal width fails naming the schematic's line and leaves no target} -body {
+    set copy [copy_project literal]
+    set path $copy/cells/$cell/$cell.spice
+    set text [trecs::read_file $path]
+    regsub {w=\{nfet\}} $text {w=0.42} text
+    trecs::write_file $path $text
+    lassign [scratch_make $copy build/schematics/$cell.spice] status lines
+    list [expr {$status != 0}] [file exists $copy/build/schematics/$cell.spice] \
+        [has_line $lines "write_schematic: cells/$cell/$cell.spice:4: the device's width is not one w={NAME} of a width in the cell table"]
+} -result {1 0 1}
 
 file delete -force $scratch
 cleanupTests

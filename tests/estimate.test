@@ -11,7 +11,7 @@ namespace eval ::trecs::test::estimate {
     variable bench chain_mirror
     variable corner tt
     variable source Vin
-    variable cell $trecs::sizing::cell
+    variable cell trecs_maj3i_1
     variable delay_tolerance $trecs::estimate::delay_tolerance
     variable energy_tolerance $trecs::estimate::energy_tolerance
 
@@ -27,7 +27,7 @@ namespace eval ::trecs::test::estimate {
     }
 
     proc ns {value} {
-        return [trecs::sizing::ns $value]
+        return [format %.6gn $value]
     }
 
     proc bench_text {} {
@@ -39,7 +39,7 @@ namespace eval ::trecs::test::estimate {
 
     proc carries {} {
         set nodes {}
-        for {set stage 0} {$stage <= $trecs::sizing::stages} {incr stage} {
+        for {set stage 0} {$stage <= $trecs::chain::stages} {incr stage} {
             lappend nodes c$stage
         }
         return $nodes
@@ -95,7 +95,7 @@ namespace eval ::trecs::test::estimate {
     proc stage_names {} {
         set names {}
         foreach edge {fall rise} {
-            for {set stage 1} {$stage <= $trecs::sizing::stages} {incr stage} {
+            for {set stage 1} {$stage <= $trecs::chain::stages} {incr stage} {
                 lappend names $edge$stage
             }
         }
@@ -119,8 +119,8 @@ namespace eval ::trecs::test::estimate {
     proc stage_deck {inverting} {
         variable bench
         variable corner
-        set edge $trecs::sizing::edge
-        set half $trecs::sizing::half
+        set edge $trecs::chain::edge
+        set half $trecs::chain::half
         set stop [ns [expr {$edge + 2 * $half}]]
         set nodes [carries]
         set mid [format %.6g [expr {[vdd] / 2.0}]]
@@ -132,7 +132,7 @@ namespace eval ::trecs::test::estimate {
         }
         foreach name [swing_names] {
             regexp {^swing_(x\w+)_(\w+)$} $name -> instance node
-            lappend lines ".meas tran $name pp v($instance.$node) from=[ns $trecs::sizing::window] to=$stop"
+            lappend lines ".meas tran $name pp v($instance.$node) from=[ns $trecs::chain::window] to=$stop"
         }
         return [trecs::chain::deck $bench $corner $lines]
     }
@@ -165,7 +165,7 @@ namespace eval ::trecs::test::estimate {
             dict set outcome $name [dict create code $code value $value log [dict get $job log]]
         }
         if {[dict get $outcome op code] == 0} {
-            set code [catch {trecs::estimate::conclude $prepared [dict get $outcome op value] $trecs::sizing::stages} value]
+            set code [catch {trecs::estimate::conclude $prepared [dict get $outcome op value] $trecs::chain::stages} value]
         } else {
             lassign [list 1 [dict get $outcome op value]] code value
         }
@@ -354,6 +354,44 @@ delay_ps 150.0 is not the worse edge, rise at 200.0 ps}
         expr {abs($miss) <= $energy_tolerance}
     } -result 1
 
+    # A point of the sizing sweep far from the committed widths, built and
+    # extracted as the sweep builds it.
+    proc point_figures {} {
+        variable runs
+        variable bench
+        variable corner
+        variable source
+        variable cell
+        set point {name estimate n_carry 0.65 n_rest 0.65 p_carry 1.0 p_rest 1.0}
+        set folder [file join $runs point]
+        trecs::load_library
+        trecs::sizing::prepare $folder $point
+        set dropped [trecs::sizing::build $folder $point]
+        if {[llength $dropped] > 0} {
+            error "the point was dropped at [join $dropped {: }]"
+        }
+        set name [trecs::sizing::point_cell $point]
+        set netlist [file join $folder build extracted $name.spice]
+        set chain [trecs::chain::run $bench $corner [file join $folder chain] \
+            [dict create $cell [trecs::netlist::subckt $name $netlist $cell]]]
+        set prepared [trecs::estimate::prepare $bench $corner [file join $folder estimate] $source [switched] \
+            [dict create $cell [list $netlist $name]]]
+        set log [lindex [trecs::spice::finish [list [trecs::spice::start [dict get $prepared deck]]]] 0]
+        set estimate [trecs::estimate::conclude $prepared $log $trecs::chain::stages]
+        set figure [dict get $chain energy_fj]
+        set sum [dict get $estimate energy_fj]
+        trecs::write_file [file join $folder figures.txt] [format "point %s (%s): energy_fj %.4f, estimate %.4f fJ, %+.1f%%\n" \
+            [dict get $point name] [trecs::sizing::widths $point] $figure $sum [expr {($figure - $sum) / $sum * 100}]]
+        return [list $figure $sum]
+    }
+
+    test estimate-point-1 {a sweep point with every device at its widest lies within 25% of its estimate} -body {
+        variable energy_tolerance
+        lassign [point_figures] figure estimate
+        set miss [trecs::estimate::compare_energy $figure $estimate $energy_tolerance]
+        list [expr {abs($miss) <= $energy_tolerance}] [expr {$estimate > [dict get [outcome energy] energy_fj]}]
+    } -result {1 1}
+
     test estimate-energy-2 {twice energy_fj, a division by 4 instead of 8, falls outside the band} -body {
         variable energy_tolerance
         trecs::estimate::compare_energy [expr {2 * [dict get [outcome chain] energy_fj]}] [dict get [outcome energy] energy_fj] $energy_tolerance
@@ -534,15 +572,15 @@ delay_ps 150.0 is not the worse edge, rise at 200.0 ps}
     test estimate-run-1 {the run's log cut before ngspice's closing line fails} -body {
         set log [outcome op]
         set cut [string range $log 0 [string last "ngspice-" $log]-1]
-        trecs::estimate::conclude [outcome prepared] $cut $trecs::sizing::stages
+        trecs::estimate::conclude [outcome prepared] $cut $trecs::chain::stages
     } -returnCodes error -match glob -result {the log ends with * and not with ngspice's closing lines*}
 
     test estimate-run-2 {a log without sign-off's compatibility mode fails} -body {
-        trecs::estimate::conclude [outcome prepared] [string map {{Compatibility modes selected: hs a} {}} [outcome op]] $trecs::sizing::stages
+        trecs::estimate::conclude [outcome prepared] [string map {{Compatibility modes selected: hs a} {}} [outcome op]] $trecs::chain::stages
     } -returnCodes error -match glob -result {*the log lacks "Compatibility modes selected: hs a"*}
 
     test estimate-run-3 {a run that wrote no values fails} -body {
-        trecs::estimate::conclude [with_values {}] [outcome op] $trecs::sizing::stages
+        trecs::estimate::conclude [with_values {}] [outcome op] $trecs::chain::stages
     } -returnCodes error -match glob -result {ngspice wrote no values to */build/tests/estimate/garbled/states.txt}
 
     proc cut_values {length} {
@@ -553,11 +591,11 @@ delay_ps 150.0 is not the worse edge, rise at 200.0 ps}
     test estimate-run-4 {values cut short after a line of the second state fail} -body {
         set text [cut_values 200]
         set cut [string range $text 0 [string last \n $text]]
-        trecs::estimate::conclude [with_values $cut] [outcome op] $trecs::sizing::stages
+        trecs::estimate::conclude [with_values $cut] [outcome op] $trecs::chain::stages
     } -returnCodes error -match glob -result {state high lacks *}
 
     test estimate-run-5 {values cut short inside a line fail} -body {
-        trecs::estimate::conclude [with_values [cut_values 200]] [outcome op] $trecs::sizing::stages
+        trecs::estimate::conclude [with_values [cut_values 200]] [outcome op] $trecs::chain::stages
     } -returnCodes error -match glob -result {line * is neither a state nor a value: '@m.*'}
 
     test estimate-run-6 {the estimate counts every switched node} -body {
@@ -567,10 +605,10 @@ delay_ps 150.0 is not the worse edge, rise at 200.0 ps}
     # bench netlist
     test estimate-topology-1 {the bench's devices and capacitors under ngspice's names} -body {
         set topology [trecs::estimate::topology [bench_text]]
-        set device [lsearch -inline -index 1 [dict get $topology devices] m.x1.x5.msky130_fd_pr__pfet_01v8_hvt]
+        set device [lsearch -inline -index 1 [dict get $topology devices] m.x1.x7.msky130_fd_pr__pfet_01v8_hvt]
         list [llength [dict get $topology devices]] [llength [dict get $topology capacitors]] $device \
             [lindex [dict get $topology capacitors] end]
-    } -result {42 212 {name m.x1.x5.msky130_fd_pr__pfet_01v8_hvt polarity p terminals {d x1.pg g 0 s c1 b vpwr}} {name c4 kind load a c4 b 0}}
+    } -result {42 216 {name m.x1.x7.msky130_fd_pr__pfet_01v8_hvt polarity p terminals {d x1.pg g 0 s c1 b vpwr}} {name c4 kind load a c4 b 0}}
 
     test estimate-topology-2 {an element of a kind that holds charge outside the estimate fails} -body {
         trecs::estimate::topology [string map {"C1 c1 0 2f" "D1 c1 0 diode"} [bench_text]]

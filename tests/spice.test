@@ -17,9 +17,15 @@ namespace eval ::trecs::test::spice {
         return $text
     }
 
+    # the inverter's schematic with the widths of the committed table
+    proc inverter_schematic {folder} {
+        trecs::load_library
+        return [trecs::write_file [file join $folder trecs_inv_1.spice] [trecs::schematic trecs_inv_1]]
+    }
+
     proc inverter_deck {folder width} {
-        variable root
-        set cell [trecs::spice::schematic [file join $root cells trecs_inv_1 trecs_inv_1.spice]]
+        file delete -force $folder
+        set cell [trecs::spice::schematic [inverter_schematic $folder]]
         if {[regsub {(XMN\s.*\mw=)\S+} $cell "\\1$width" cell] != 1} {
             error "the inverter schematic has no nfet width to replace"
         }
@@ -32,7 +38,6 @@ namespace eval ::trecs::test::spice {
         lappend lines ".meas tran fall trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1"
         lappend lines ".meas tran rise trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1"
         lappend lines .end
-        file delete -force $folder
         return [trecs::spice::write_deck $folder inverter.spice "[join $lines \n]\n"]
     }
 
@@ -127,8 +132,8 @@ Error: incomplete or empty netlist}
 
     # schematic reader
     test spice-schematic-1 {kit devices become X cards} -body {
-        variable root
-        set text [trecs::spice::schematic [file join $root cells trecs_inv_1 trecs_inv_1.spice]]
+        variable runs
+        set text [trecs::spice::schematic [inverter_schematic [file join $runs schematic]]]
         lsearch -all -inline -regexp [split $text \n] {^X}
     } -result {{XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15} {XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15}}
 

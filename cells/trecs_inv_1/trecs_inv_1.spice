@@ -1,4 +1,4 @@
 .subckt trecs_inv_1 A VGND VNB VPB VPWR Y
-MN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-MP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MN Y A VGND VNB sky130_fd_pr__nfet_01v8 w={nfet} l=0.15
+MP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={pfet} l=0.15
 .ends trecs_inv_1

@@ -28,7 +28,9 @@ namespace eval trecs::estimate {
 # gives them, with each node as ngspice names it. The continuous models wrap
 # each kit device in a subcircuit whose one M card carries the device's own
 # name, so X0 of instance X1 is m.x1.x0.msky130_fd_pr__nfet_01v8.
-proc trecs::estimate::topology {text} {
+# A cell given in netlists, as a netlist path and the subcircuit name in it,
+# is read from there instead of its extracted netlist.
+proc trecs::estimate::topology {text {netlists {}}} {
     set result [dict create devices {} capacitors {}]
     set cells [dict create]
     foreach statement [trecs::chain::statements $text] {
@@ -48,7 +50,12 @@ proc trecs::estimate::topology {text} {
             x* {
                 set cell [lindex $words end]
                 if {![dict exists $cells $cell]} {
-                    dict set cells $cell [trecs::netlist::read [trecs::netlist::extracted $cell] $cell]
+                    if {[dict exists $netlists $cell]} {
+                        lassign [dict get $netlists $cell] path subckt
+                        dict set cells $cell [trecs::netlist::read $path $subckt]
+                    } else {
+                        dict set cells $cell [trecs::netlist::read [trecs::netlist::extracted $cell] $cell]
+                    }
                 }
                 instance $name [lrange $words 1 end-1] [dict get $cells $cell] result
             }
@@ -161,7 +168,7 @@ proc trecs::estimate::supply {corner} {
 # A control block that sets the carry in low and then high and prints each
 # operating point to the values file. It ends with quit, since a batch run
 # would otherwise go on to the bench's own transient.
-proc trecs::estimate::deck {bench corner source names} {
+proc trecs::estimate::deck {bench corner source names {netlists {}}} {
     variable states
     variable values_file
     variable chunk
@@ -177,7 +184,12 @@ proc trecs::estimate::deck {bench corner source names} {
         }
     }
     lappend lines quit .endc
-    return [trecs::chain::deck $bench $corner $lines]
+    set subckts [dict create]
+    dict for {cell netlist} $netlists {
+        lassign $netlist path name
+        dict set subckts $cell [trecs::netlist::subckt $name $path $cell]
+    }
+    return [trecs::chain::deck $bench $corner $lines $subckts]
 }
 
 # Values of each state, as state -> vector -> number. Every line must be a
@@ -379,14 +391,14 @@ proc trecs::estimate::energy {capacitance vdd stages} {
 
 # Writes the deck of the two operating points in folder. The source sets the
 # carry in.
-proc trecs::estimate::prepare {bench corner folder source switched} {
+proc trecs::estimate::prepare {bench corner folder source switched {netlists {}}} {
     variable values_file
     set switched [lsort -unique [string tolower $switched]]
-    set touching [touching [topology [trecs::read_file [trecs::chain::bench_path $bench]]] $switched]
+    set touching [touching [topology [trecs::read_file [trecs::chain::bench_path $bench]] $netlists] $switched]
     set names [vectors $touching]
     set values [file join $folder $values_file]
     file delete $values
-    set deck [trecs::spice::write_deck $folder $bench.op.spice [deck $bench $corner [string tolower $source] $names]]
+    set deck [trecs::spice::write_deck $folder $bench.op.spice [deck $bench $corner [string tolower $source] $names $netlists]]
     return [dict create deck $deck values $values names $names touching $touching switched $switched \
         vdd [supply $corner]]
 }

@@ -67,6 +67,91 @@ proc trecs::width {name device} {
     return [dict get $widths $device]
 }
 
+# A cell's schematic with its device widths filled in. Each device of
+# cells/CELL/CELL.spice names its width as w={NAME}, an entry of the cell's
+# widths in the table, so that the schematic and the layout script take the
+# same figure. Widths given here replace the table's, and a name given here
+# renames the subcircuit, as the sizing sweep does for each point.
+proc trecs::schematic {cell {widths {}} {name {}}} {
+    variable root
+    variable cells
+    set table [cell_get $cell widths]
+    if {$widths ne {}} {
+        set saved $cells
+        try {
+            set_widths $cell $widths
+            set widths [cell_get $cell widths]
+        } finally {
+            set cells $saved
+        }
+    } else {
+        set widths $table
+    }
+    if {$name eq {}} {
+        set name $cell
+    }
+
+    set path [file join $root cells $cell $cell.spice]
+    if {![file readable $path]} {
+        error "cells/$cell has no schematic cells/$cell/$cell.spice"
+    }
+    set lines {}
+    set used {}
+    set subckts 0
+    set number 0
+    foreach line [split [string trimright [read_file $path]] \n] {
+        incr number
+        set where "cells/$cell/$cell.spice:$number"
+        if {[regexp -nocase "^\\s*\\.(subckt|ends)\\s+$cell\\M" $line -> keyword]} {
+            regsub -nocase "$cell\\M" $line $name line
+            if {[string equal -nocase $keyword subckt]} {
+                incr subckts
+            }
+        } elseif {[regexp -nocase {^\s*m\S*\s.*\msky130_fd_pr__} $line]} {
+            if {[regexp -nocase -all {\mw=} $line] != 1 || ![regexp -nocase {\mw=\{([a-z_0-9]+)\}(\s|$)} $line -> key]} {
+                error "$where: the device's width is not one w={NAME} of a width in the cell table"
+            }
+            if {![dict exists $widths $key]} {
+                error "$where: cell $cell has no width $key in the cell table"
+            }
+            regsub -nocase {\mw=\{[a-z_0-9]+\}} $line "w=[dict get $widths $key]" line
+            dict set used $key 1
+        }
+        lappend lines $line
+    }
+    if {$subckts != 1} {
+        error "cells/$cell/$cell.spice holds $subckts subcircuits named $cell"
+    }
+    foreach key [dict keys $table] {
+        if {![dict exists $used $key]} {
+            error "cells/$cell/$cell.spice uses no device of width $key, which the cell table holds"
+        }
+    }
+    set header "* $name, written from cells/$cell/$cell.spice with widths in um"
+    dict for {key width} $widths {
+        append header " $key $width"
+    }
+    return "$header\n[join $lines \n]\n"
+}
+
+# Widths that replace some of a cell's, for one build of the sizing sweep.
+proc trecs::set_widths {cell widths} {
+    variable cells
+    set table [cell_get $cell widths]
+    if {[catch {dict size $widths}]} {
+        error "cell $cell: the widths '$widths' are not a list of names and um"
+    }
+    dict for {key width} $widths {
+        if {![dict exists $table $key]} {
+            error "cell $cell has no width $key in the cell table"
+        }
+        if {![string is double -strict $width] || $width <= 0} {
+            error "cell $cell: width of $key must be a positive number of um, not '$width'"
+        }
+    }
+    dict set cells $cell widths [dict merge $table $widths]
+}
+
 proc trecs::read_file {path} {
     set channel [open $path r]
     try {

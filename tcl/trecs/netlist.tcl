@@ -137,16 +137,20 @@ proc trecs::netlist::device_line {cell device} {
     return [join $words]
 }
 
-proc trecs::netlist::subckt {cell {path {}}} {
+# The subcircuit as decks include it, under another name if given.
+proc trecs::netlist::subckt {cell {path {}} {name {}}} {
     if {$path eq {}} {
         set path [extracted $cell]
     }
+    if {$name eq {}} {
+        set name $cell
+    }
     set netlist [read $path $cell]
-    set lines [list ".subckt $cell [join [dict get $netlist ports]]"]
+    set lines [list ".subckt $name [join [dict get $netlist ports]]"]
     foreach device [dict get $netlist devices] {
         lappend lines [device_line $cell $device]
     }
     lappend lines {*}[dict get $netlist others]
-    lappend lines ".ends $cell"
+    lappend lines ".ends $name"
     return [join $lines \n]
 }

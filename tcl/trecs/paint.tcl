@@ -53,13 +53,22 @@ proc trecs::paint::rect {layer x1 y1 x2 y2} {
 }
 
 # One poly gate at each x, crossing both strips, with the devices drawn where it meets them.
+# The strip edges are one figure for every gate or a list of one per gate.
 proc trecs::paint::gates {xs ntop pbottom} {
-    foreach x $xs {
+    foreach name {ntop pbottom} {
+        set edges [set $name]
+        if {[llength $edges] == 1} {
+            set $name [lrepeat [llength $xs] $edges]
+        } elseif {[llength $edges] != [llength $xs]} {
+            fail "$name holds [llength $edges] figures for [llength $xs] gates"
+        }
+    }
+    foreach x $xs top $ntop bottom $pbottom {
         set left [expr {$x - 0.075}]
         set right [expr {$x + 0.075}]
         rect poly $left 0.105 $right 2.615
-        rect nfet $left 0.235 $right $ntop
-        rect pfethvt $left $pbottom $right 2.485
+        rect nfet $left 0.235 $right $top
+        rect pfethvt $left $bottom $right 2.485
     }
 }
 

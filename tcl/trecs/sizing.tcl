@@ -1,44 +1,18 @@
 namespace eval trecs::sizing {
     variable cell trecs_maj3i_1
-    variable driver trecs_inv_1
+    variable bench chain_mirror
     variable reference sky130_fd_sc_hd__maj3_1
-
-    variable corners {
-        tt {process tt vdd 1.80 temp 25}
-        ss {process ss vdd 1.60 temp 100}
-    }
-
-    # device groups
-    variable groups {
-        MNA n_carry MNB n_carry MNC n_carry MNG n_rest MNH n_rest
-        MPA p_carry MPB p_carry MPC p_carry MPG p_rest MPH p_rest
-    }
-    variable models {
-        n_carry sky130_fd_pr__nfet_01v8 n_rest sky130_fd_pr__nfet_01v8
-        p_carry sky130_fd_pr__pfet_01v8_hvt p_rest sky130_fd_pr__pfet_01v8_hvt
-    }
+    variable reference_bench chain_maj3
+    variable groups {n_carry n_rest p_carry p_rest}
 
     # widths in um
+    # The row holds nfets up to 0.65 um beside pfets up to 1.0 um, as the
+    # kit's own cells do, and the pull-up sets the chain's worst edge.
     variable limits {n {0.42 0.65} p {0.42 1.0}}
     variable edges {0.42 0.55 1.0}
     variable near 0.02
     variable nfet_widths {0.42 0.48 0.58 0.65}
-    variable pfet_widths {0.42 0.52 0.64 0.84 1.0}
-
-    # Side inputs A and B of each stage follow the incrementing operation
-    # (A = 1111, B = 0000). The mirror block inverts the operands of odd bits.
-    variable sides {
-        sky130_fd_sc_hd__maj3_1 {{1 0} {1 0} {1 0} {1 0}}
-        trecs_maj3i_1 {{1 0} {0 1} {1 0} {0 1}}
-    }
-
-    # bench timing in ns
-    variable edge 0.2
-    variable half 4.0
-    variable window 0.1
-    variable ramp 0.1
-    variable load_ff 2
-    variable stages 4
+    variable pfet_widths {0.42 0.52 0.64 0.75 0.84 1.0}
 
     # shares of the reference chain
     variable delay_limit 0.45
@@ -46,7 +20,6 @@ namespace eval trecs::sizing {
     variable energy_goal 0.6
     variable edp_goal 0.25
     variable check_limit 1.0
-    variable settle_share 0.02
 }
 
 proc trecs::sizing::grid {} {
@@ -83,8 +56,9 @@ proc trecs::sizing::grid {} {
 
 proc trecs::sizing::check_widths {point} {
     variable limits
+    variable groups
     set problems {}
-    foreach group {n_carry n_rest p_carry p_rest} {
+    foreach group $groups {
         if {![dict exists $point $group]} {
             lappend problems "no width for $group"
             continue
@@ -102,11 +76,21 @@ proc trecs::sizing::check_widths {point} {
     }
 }
 
+proc trecs::sizing::widths {point} {
+    variable groups
+    set widths {}
+    foreach group $groups {
+        lappend widths $group [dict get $point $group]
+    }
+    return $widths
+}
+
 proc trecs::sizing::edge_flags {point} {
     variable edges
     variable near
+    variable groups
     set flags {}
-    foreach group {n_carry n_rest p_carry p_rest} {
+    foreach group $groups {
         set width [dict get $point $group]
         foreach edge $edges {
             set distance [expr {abs($width - $edge)}]
@@ -120,159 +104,229 @@ proc trecs::sizing::edge_flags {point} {
     return $flags
 }
 
-proc trecs::sizing::sized_cell {text name point} {
+# point folders
+
+proc trecs::sizing::point_cell {point} {
     variable cell
-    variable groups
-    variable models
-    set lines {}
-    set seen {}
-    set header 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\M" $line]} {
-            regsub -nocase "$cell\\M" $line $name line
-            incr header
-        } elseif {[regexp -nocase "^\\s*\\.ends\\s+$cell\\M" $line]} {
-            regsub -nocase "$cell\\M" $line $name line
-        } elseif {[regexp -nocase {^\s*x?(m\S*)\s+(?:\S+\s+){4}(sky130_fd_pr__\S+)} $line -> device model]} {
-            set device [string toupper $device]
-            if {![dict exists $groups $device]} {
-                error "$cell has a device $device that no width group holds"
-            }
-            set group [dict get $groups $device]
-            if {$model ne [dict get $models $group]} {
-                error "$cell device $device is a $model, not a [dict get $models $group]"
-            }
-            if {[regsub -nocase {\mw=\S+} $line "w=[dict get $point $group]" line] != 1} {
-                error "$cell device $device has no single w="
-            }
-            lappend seen $device
-        }
-        lappend lines $line
-    }
-    if {$header != 1} {
-        error "the schematic holds $header subcircuits named $cell"
-    }
-    set missing {}
-    foreach device [dict keys $groups] {
-        if {$device ni $seen} {
-            lappend missing $device
-        }
-    }
-    if {[llength $missing] > 0} {
-        error "the schematic of $cell lacks [join $missing {, }]"
-    }
-    return [join $lines \n]
+    return ${cell}_[dict get $point name]
 }
 
-# one chain, own supply
-proc trecs::sizing::chain {index cell sides vdd} {
-    variable driver
-    variable stages
-    variable load_ff
-    variable edge
-    variable half
-    variable window
-    set k $index
-    set start [ns $window]
-    set stop [ns [expr {$edge + 2 * $half}]]
-    set high [ns [expr {$edge + $half}]]
-    set mid [format %.6g [expr {$vdd / 2.0}]]
-    set lines [list "* chain $k, $cell"]
-    lappend lines "Vs$k s$k 0 $vdd"
-    lappend lines "Fq$k q$k 0 Vs$k 1"
-    lappend lines "Cq$k q$k 0 1p"
-    lappend lines "Rq$k q$k 0 1T"
-
-    # The integrator starts from 0 V. The operating point alone leaves it at
-    # the leakage current times 1 TOhm, tens of volts at ss, where the relative
-    # tolerance swamps the tens of millivolts that the window adds.
-    lappend lines ".ic v(q$k)=0"
-    lappend lines "Xd$k in 0 0 s$k s$k c0_$k $driver"
-    if {[llength $sides] != $stages} {
-        error "chain $k has side inputs for [llength $sides] stages, not $stages"
-    }
-    for {set stage 1} {$stage <= $stages} {incr stage} {
-        set previous [expr {$stage - 1}]
-        set nets {}
-        foreach level [lindex $sides $stage-1] {
-            lappend nets [expr {$level ? "s$k" : 0}]
-        }
-        lappend lines "X${stage}_$k $nets c${previous}_$k 0 0 s$k s$k c${stage}_$k $cell"
-        lappend lines "C${stage}_$k c${stage}_$k 0 ${load_ff}f"
-    }
-    set last c${stages}_$k
-    lappend lines ".meas tran fall$k trig v(c0_$k) val=$mid fall=1 targ v($last) val=$mid fall=1 td=[ns $edge]"
-    lappend lines ".meas tran rise$k trig v(c0_$k) val=$mid rise=1 targ v($last) val=$mid rise=1 td=$high"
-    lappend lines ".meas tran charge$k integ i(Vs$k) from=$start to=$stop"
-    lappend lines ".meas tran first$k find v(q$k) at=$start"
-    lappend lines ".meas tran last$k find v(q$k) at=$stop"
-    lappend lines ".meas tran low$k find v($last) at=$high"
-    lappend lines ".meas tran high$k find v($last) at=$stop"
-    return [join $lines \n]
-}
-
-proc trecs::sizing::ns {value} {
-    return [format %.6gn $value]
-}
-
-proc trecs::sizing::measure_names {index} {
-    set names {}
-    foreach name {fall rise charge first last low high} {
-        lappend names $name$index
-    }
-    return $names
-}
-
-proc trecs::sizing::deck {corner cells chains} {
-    variable corners
-    variable edge
-    variable half
-    variable ramp
-    set vdd [dict get $corners $corner vdd]
-    set rise [ns [expr {$edge + $ramp}]]
-    set high [ns [expr {$edge + $half}]]
-    set fall [ns [expr {$edge + $half + $ramp}]]
-    set stop [ns [expr {$edge + 2 * $half}]]
-
-    set lines [list "* carry sizing chains, corner $corner"]
-    lappend lines [trecs::spice::models [dict get $corners $corner process]]
-    lappend lines ".temp [dict get $corners $corner temp]"
-    lappend lines {*}$cells
-    lappend lines "Vin in 0 pwl(0 0 [ns $edge] 0 $rise $vdd $high $vdd $fall 0)"
-    set index 0
-    foreach {cell sides} $chains {
-        lappend lines [chain [incr index] $cell $sides $vdd]
-    }
-
-    # ngspice's default chgtol of 1e-14 C exceeds the charge of every node
-    # here (2 fF at 1.8 V holds 3.6 fC), so its truncation error control never
-    # acts, the steps ride the ceiling and the two energy measures part by up
-    # to 1%. With these two the measures agree within 0.2%, and delays lie
-    # within 0.5 ps and energies within 0.3% of a run with 1 ps steps.
-    lappend lines ".options chgtol=1e-16 trtol=1"
-    lappend lines ".tran 10p $stop 0 50p"
-    lappend lines .end
+# Each point is a project of its own for sign-off, with the specification's
+# limits beside it, so that its DRC and extraction logs and netlist stay in
+# its folder.
+proc trecs::sizing::configuration {name} {
+    set lines [list "include = \"signoff/trecs.limits.toml\"" "name = \"sizing_$name\""]
+    lappend lines {[library]} "cells = \[\"$name\"\]"
+    lappend lines {layout = "{cell}.gds"} {schematic = "{cell}.spice"} {lef = ["{cell}.lef"]}
     return "[join $lines \n]\n"
 }
 
-proc trecs::sizing::figures {values index vdd} {
-    variable stages
-    variable settle_share
-    foreach name {fall rise charge first last low high} {
-        set $name [dict get $values $name$index]
+proc trecs::sizing::prepare {folder point} {
+    variable cell
+    set root $::trecs::root
+    set name [point_cell $point]
+    file delete -force $folder
+    file mkdir [file join $folder signoff]
+    file copy [file join $root signoff trecs.limits.toml] [file join $folder signoff]
+    trecs::write_file [file join $folder signoff point.toml] [configuration $name]
+    trecs::write_file [file join $folder $name.spice] [trecs::schematic $cell [widths $point] $name]
+}
+
+# A command run to its end, its output in a log. Returns its exit status.
+proc trecs::sizing::run_logged {folder log command} {
+    set saved [pwd]
+    cd $folder
+    try {
+        set status 0
+        if {[catch {exec {*}$command < /dev/null > $log 2>@1} message options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                error "[lindex $command 0] did not run: $message"
+            }
+            set status [lindex $code 2]
+        }
+    } finally {
+        cd $saved
     }
-    if {$low > $settle_share * $vdd || $high < (1 - $settle_share) * $vdd} {
-        error "chain $index has not settled: last carry [format %.3f $low] V before the second edge and [format %.3f $high] V at the end"
+    return $status
+}
+
+proc trecs::sizing::log_lines {path pattern} {
+    set found {}
+    foreach line [split [trecs::read_file $path] \n] {
+        if {[regexp $pattern $line]} {
+            lappend found [string trim $line]
+        }
     }
-    set integral [expr {-$charge * $vdd}]
-    set integrator [expr {($last - $first) * 1e-12 * $vdd}]
-    if {$integral <= 0} {
-        error "chain $index draws no supply energy ($integral J)"
+    return $found
+}
+
+proc trecs::sizing::magicrc {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
+        error "PDK_ROOT is not set, so Magic's sky130A startup file can't be found"
     }
-    return [dict create \
-        delay_ps [expr {max($fall, $rise) * 1e12}] \
-        energy_fj [expr {$integral / (2 * $stages) * 1e15}] \
-        energy_check_pct [expr {abs($integral - $integrator) / $integral * 100}]]
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file readable $path]} {
+        error "no Magic startup file at $path"
+    }
+    return $path
+}
+
+# layout, DRC and extraction of one point
+# Returns {} once the point is extracted, or the step and reason that drop it.
+proc trecs::sizing::build {folder point} {
+    variable cell
+    set root $::trecs::root
+    set name [point_cell $point]
+    set folder [file normalize $folder]
+
+    # Magic's driver takes the project root from its working folder.
+    set command [list env TRECS_CELL=$cell TRECS_NAME=$name "TRECS_WIDTHS=[widths $point]" TRECS_OUTPUT=$folder \
+        magic -dnull -noconsole -rcfile [magicrc] [file join $root tcl magic_cell.tcl]]
+    # Only the layout script's own refusal drops the point.
+    set log [file join $folder magic.log]
+    if {[run_logged $root $log $command] != 0 || ![file exists [file join $folder $name.gds]]} {
+        set reasons [log_lines $log {^magic_cell: .*layout\.tcl:[0-9]+: }]
+        if {[llength $reasons] == 0} {
+            set reasons [log_lines $log {^magic_cell:}]
+            error "Magic did not build $name: [expr {[llength $reasons] ? [join $reasons {; }] : "no reason given"}], see $log"
+        }
+        return [list layout [join $reasons {; }]]
+    }
+
+    # Only a drc that ran and failed drops the point. One that could not
+    # run stops the sweep.
+    set log [file join $folder drc.log]
+    set status [run_logged $folder $log [list signoff run signoff/point.toml --only drc]]
+    set verdict [lindex [log_lines $log {^SIGNOFF }] end]
+    set passed [expr {$status == 0 && [string match "SIGNOFF PARTIAL*" $verdict] && [llength [log_lines $log {^PASS +drc }]] == 1}]
+    if {!$passed} {
+        set reasons [log_lines $log {^\s*fail }]
+        if {[llength [log_lines $log {^FAIL +drc }]] != 1 || [llength $reasons] == 0} {
+            error "signoff's drc did not judge $name: [expr {$verdict eq {} ? "no verdict" : $verdict}], see $log"
+        }
+        return [list drc [join [lmap reason $reasons {string range $reason 5 end}] {; }]]
+    }
+
+    set log [file join $folder extract.log]
+    set status [run_logged $folder $log [list signoff extract signoff/point.toml $name]]
+    set netlist [file join $folder build extracted $name.spice]
+    if {$status == 0 && [file exists $netlist]} {
+        return {}
+    }
+    set reasons [log_lines $log {^FAIL }]
+    if {$status != 0 && [llength $reasons] > 0} {
+        return [list extraction [join [lmap reason $reasons {string trim [string range $reason 4 end]}] {; }]]
+    }
+    error "signoff extract did not judge $name (exit $status), see $log"
+}
+
+# the chain bench on the point's schematic and on its extracted netlist
+proc trecs::sizing::simulate {folder point} {
+    variable cell
+    variable bench
+    set name [point_cell $point]
+    set subckts [dict create \
+        schematic [trecs::spice::kit_cards [trecs::schematic $cell [widths $point]]] \
+        extracted [trecs::netlist::subckt $name [file join $folder build extracted $name.spice] $cell]]
+    set figures [dict create]
+    dict for {kind text} $subckts {
+        foreach corner [dict keys $trecs::chain::corners] {
+            set run [file join $folder $kind $corner]
+            dict set figures $kind $corner [trecs::chain::run $bench $corner $run [dict create $cell $text]]
+        }
+    }
+    return $figures
+}
+
+# One point from its widths to its figures, as a worker process runs it.
+proc trecs::sizing::measure {folder point} {
+    check_widths $point
+    prepare $folder $point
+    set dropped [build $folder $point]
+    if {[llength $dropped] > 0} {
+        lassign $dropped step reason
+        set result [dict create status dropped step $step reason $reason]
+    } else {
+        set result [dict merge [dict create status measured] [simulate $folder $point]]
+    }
+    trecs::write_file [file join $folder result.dict] "$result\n"
+    return $result
+}
+
+# worker processes
+
+proc trecs::sizing::workers {commands limit} {
+    variable running
+    variable outputs
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "the process limit must be a positive whole number, not '$limit'"
+    }
+    set running 0
+    set next 0
+    set channels {}
+    array unset outputs
+    while {$next < [llength $commands] || $running > 0} {
+        while {$running < $limit && $next < [llength $commands]} {
+            set channel [open |[list {*}[lindex $commands $next] < /dev/null 2>@1] r]
+            fconfigure $channel -blocking 0
+            set outputs($channel) {}
+            fileevent $channel readable [list [namespace current]::collect $channel]
+            lappend channels $channel
+            incr running
+            incr next
+        }
+        vwait [namespace current]::running
+    }
+    set results {}
+    foreach channel $channels {
+        fconfigure $channel -blocking 1
+        set status 0
+        if {[catch {close $channel} message options]} {
+            set code [dict get $options -errorcode]
+            set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        }
+        lappend results [list $status $outputs($channel)]
+    }
+    return $results
+}
+
+proc trecs::sizing::collect {channel} {
+    variable running
+    variable outputs
+    append outputs($channel) [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        incr running -1
+    }
+}
+
+# Points whose worker wrote no result stop the sweep. The others are
+# measured or dropped.
+proc trecs::sizing::gather {points folders outcomes} {
+    set measured [dict create]
+    set dropped [dict create]
+    set problems {}
+    foreach point $points folder $folders outcome $outcomes {
+        set name [dict get $point name]
+        lassign $outcome status output
+        set path [file join $folder result.dict]
+        if {$status != 0 || ![file exists $path]} {
+            set last [lrange [split [string trim $output] \n] end-4 end]
+            lappend problems "point $name ([widths $point]) failed: [join $last { / }]"
+            continue
+        }
+        set result [string trim [trecs::read_file $path]]
+        switch -- [dict get $result status] {
+            measured {dict set measured $name [dict remove $result status]}
+            dropped {dict set dropped $name [dict remove $result status]}
+            default {lappend problems "point $name has a result of unknown status"}
+        }
+    }
+    if {[llength $problems] > 0} {
+        error [join $problems \n]
+    }
+    return [list $measured $dropped]
 }
 
 proc trecs::sizing::ratios {row reference} {
@@ -341,58 +395,26 @@ proc trecs::sizing::select {rows reference} {
     return [lindex $chosen 0]
 }
 
-proc trecs::sizing::simulate {folder schematics extracted points} {
-    variable corners
-    variable sides
-    variable cell
-    variable driver
-    variable reference
-
-    set cells [list [trecs::spice::schematic [dict get $schematics $driver]]]
-    lappend cells ".include [file normalize $extracted]"
-    set base [trecs::spice::schematic [dict get $schematics $cell]]
-    set chains [list $reference [dict get $sides $reference]]
-    foreach point $points {
-        check_widths $point
-        set name ${cell}_[dict get $point name]
-        lappend cells [sized_cell $base $name $point]
-        lappend chains $name [dict get $sides $cell]
-    }
-
-    set names {}
-    for {set index 1} {$index <= [llength $chains] / 2} {incr index} {
-        lappend names {*}[measure_names $index]
-    }
-
-    # corners side by side
-    set jobs {}
-    foreach corner [dict keys $corners] {
-        set deck [trecs::spice::write_deck [file join $folder $corner] chains.spice [deck $corner $cells $chains]]
-        lappend jobs [trecs::spice::start $deck]
-    }
-    set logs [trecs::spice::finish $jobs]
-
-    set rows [dict create]
-    foreach corner [dict keys $corners] log $logs {
-        set values [trecs::spice::results $log $names]
-        set vdd [dict get $corners $corner vdd]
-        set index 0
-        foreach {chain pattern} $chains {
-            set key [expr {$chain eq $reference ? "reference" : [string range $chain [string length ${cell}_] end]}]
-            dict set rows $key $corner [figures $values [incr index] $vdd]
-        }
-    }
-    return $rows
-}
-
 proc trecs::sizing::number {value digits} {
     return [format %.${digits}f $value]
 }
 
-proc trecs::sizing::report {rows points chosen} {
+proc trecs::sizing::worst_check {row} {
+    set worst 0
+    dict for {corner figures} $row {
+        set worst [expr {max($worst, [dict get $figures energy_check_pct])}]
+    }
+    return $worst
+}
+
+proc trecs::sizing::extracted_rows {measured} {
+    return [dict map {name result} $measured {dict get $result extracted}]
+}
+
+proc trecs::sizing::report {base measured dropped points chosen run} {
     variable cell
-    variable reference
-    variable corners
+    variable bench
+    variable reference_bench
     variable delay_limit
     variable delay_goal
     variable energy_goal
@@ -400,43 +422,30 @@ proc trecs::sizing::report {rows points chosen} {
     variable check_limit
     variable near
     variable edges
+    variable limits
     variable groups
-    variable edge
-    variable half
-    variable window
-    variable ramp
-    variable load_ff
-    variable settle_share
+    variable reference
 
-    set base [dict get $rows reference]
     set lines {}
     lappend lines "<!-- Generated by char/sizing.tcl (make sizing). Do not edit. -->"
     lappend lines "# Carry sizing of $cell" ""
-    lappend lines "`make sizing` wrote this report. It sets the device widths of $cell before the cell is drawn, from four-stage chains of its schematic beside a chain of four extracted $reference cells."
+    lappend lines "`make sizing` wrote this report. It sets the device widths of $cell from its extracted layout. Each point of the grid is drawn as a cell of its own by cells/$cell/layout.tcl, checked by sign-off's DRC, extracted by `signoff extract` against that point's schematic and simulated in the chain bench $bench, in a folder of its own under build/sizing/."
+    lappend lines ""
+    lappend lines "This run: [dict get $run summary]"
     lappend lines ""
     lappend lines "## Bench" ""
-    lappend lines "Each chain holds four carry cells with every bit propagating. The side inputs are static and follow the incrementing operation (A = 1111, B = 0000), so only the carry nodes switch. Every stage of the reference has A high and B low. The $cell chain has A high and B low on the first and third stage and the other way on the second and fourth, because the mirror block inverts the operands of odd bits. Each carry node has ${load_ff} fF to ground. The carry in is driven by the trecs_inv_1 schematic from a ramp of [expr {round($ramp * 1000)}] ps, and the driver shares the chain's measured supply."
+    lappend lines "Every point runs benches/$bench.sp at tt and ss as sign-off runs it, once with the point's extracted netlist and once with its schematic, and the reference runs benches/$reference_bench.sp on four extracted $reference. The benches, their loads and their tolerances are described in the chain bench chapter of the reference manual. Each run is one single-threaded ngspice process."
     lappend lines ""
-    lappend lines "The input rises at $edge ns and falls $half ns later, and the energy window runs from $window ns to $half ns after the fall. Every chain of a corner sits in one deck with its own supply. The models are the continuous set at tt (1.80 V, 25 C) and ss (1.60 V, 100 C). Transients take adaptive steps of at most 50 ps with chgtol = 1e-16 and trtol = 1, because at ngspice's default chgtol the step control never acts on nodes this small."
+    lappend lines "The schematic gives no drain or source areas and no wiring, so its figures leave out the junction and wiring capacitance that the extracted netlist holds. They are shown beside the extracted ones only to show what the layout adds. The rule reads the extracted figures alone."
     lappend lines ""
-    lappend lines "The $cell schematics give no drain or source areas, so their points leave out the junction capacitance of the diffusions, which the extracted reference includes. Their energies are therefore low against the reference, by more at wider points. The chain benches on the extracted cells give the figures that are signed off."
-    lappend lines ""
-    lappend lines "| figure | definition |"
-    lappend lines "|---|---|"
-    lappend lines "| delay_ps | worst of the rising and falling carry, 50% at the chain input to 50% at the fourth carry |"
-    lappend lines "| energy_fj | supply energy over the window, divided by 8 (two edges, four stages) |"
-    lappend lines "| energy_check_pct | difference of the integrated supply current and the charge copied onto 1 pF, as a share of the first, at the worse corner |"
-    lappend lines ""
-    lappend lines "The sweep fails when energy_check_pct is not under $check_limit% at any point and corner, or when the fourth carry of a chain lies more than [expr {round($settle_share * 100)}]% of the supply from its rail at the end of either half period."
-    lappend lines ""
-    lappend lines "Each point sets four widths, one for each group of devices."
+    lappend lines "Each point sets four widths, one for each group of devices in cells/$cell/$cell.spice."
     lappend lines ""
     lappend lines "| group | devices |"
     lappend lines "|---|---|"
-    foreach group {n_carry n_rest p_carry p_rest} {
+    foreach group $groups {
         set devices {}
-        dict for {device owner} $groups {
-            if {$owner eq $group} {
+        foreach line [split [trecs::read_file [file join $::trecs::root cells $cell $cell.spice]] \n] {
+            if {[regexp "^\\s*(M\\S+)\\s.*\\mw=\\{$group\\}" $line -> device]} {
                 lappend devices $device
             }
         }
@@ -444,61 +453,103 @@ proc trecs::sizing::report {rows points chosen} {
     }
     lappend lines ""
     lappend lines "## Rule" ""
-    lappend lines "Among the points whose chain delay is at most $delay_limit of the reference chain's delay at both tt and ss, the point of least energy_fj at tt is chosen. Equal energies go to the lower delay at tt, then to the earlier point. The goal is $delay_goal, and the difference is kept for layout parasitics, because the points are schematics and the reference is extracted. The energy ratio (goal at most $energy_goal) and the energy-delay product ratio (goal at most $edp_goal) are reported beside it. The same rule applies to every rival carry cell."
+    lappend lines "Among the points whose extracted chain delay is at most $delay_limit of the reference chain's delay at both tt and ss, the point of least extracted energy_fj at tt is chosen. Equal energies go to the lower delay at tt, then to the earlier point. The goal is $delay_goal, and the difference is a margin for the routed block. The energy ratio (goal at most $energy_goal) and the energy-delay product ratio (goal at most $edp_goal) are reported beside it. The sweep fails when energy_check_pct is not under $check_limit% in any run. The same rule applies to every rival carry cell."
     lappend lines ""
-    lappend lines "Widths lie from 0.42 to 0.65 um for nfets and from 0.42 to 1.0 um for pfets, so that the cell fits a row of 7 sites. A width within $near um of a bin edge of the continuous set ([join $edges {, }] um) is allowed and flagged in the edge column."
+    lassign [dict get $limits n] nlow nhigh
+    lassign [dict get $limits p] plow phigh
+    lappend lines "Widths lie from $nlow to $nhigh um for nfets and from $plow to $phigh um for pfets, so that the cell fits a row of 7 sites and 2.72 um. A gate contact keeps 0.19 um from n diffusion and 0.235 um from p diffusion, so the two strips together hold at most 1.655 um of width. The pull-up sets the worst edge of the chain, so the pfets take the larger share. A width within $near um of a bin edge of the continuous set ([join $edges {, }] um) is allowed and flagged in the edge column."
+    lappend lines ""
+    lappend lines "A point whose layout cannot be drawn, whose DRC fails or whose extraction fails is dropped, listed below with its reason and never simulated."
     lappend lines ""
     lappend lines "## Reference" ""
     lappend lines "| chain | delay_ps tt | delay_ps ss | energy_fj tt | energy_fj ss | energy_check_pct |"
     lappend lines "|---|---|---|---|---|---|"
     lappend lines "| 4 x $reference, extracted | [number [dict get $base tt delay_ps] 1] | [number [dict get $base ss delay_ps] 1] | [number [dict get $base tt energy_fj] 2] | [number [dict get $base ss energy_fj] 2] | [number [worst_check $base] 3] |"
     lappend lines ""
+
     lappend lines "## Points" ""
-    lappend lines "Widths are in um. Ratios are to the reference chain at the same corner."
+    lappend lines "Widths are in um. Each figure is given from the schematic and from the extracted layout, in that order."
     lappend lines ""
-    lappend lines "| point | n_carry | n_rest | p_carry | p_rest | delay_ps tt | delay_ps ss | energy_fj tt | energy_fj ss | delay ratio tt | delay ratio ss | energy ratio tt | energy ratio ss | EDP ratio tt | EDP ratio ss | energy_check_pct | edge |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| point | n_carry | n_rest | p_carry | p_rest | delay_ps tt | delay_ps ss | energy_fj tt | energy_fj ss | energy_check_pct |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     foreach point $points {
         set name [dict get $point name]
-        set row [dict get $rows $name]
-        set ratio [ratios $row $base]
-        set flags [edge_flags $point]
-        set mark [expr {$name eq $chosen ? "**$name**" : $name}]
-        set cells [list $mark]
-        foreach group {n_carry n_rest p_carry p_rest} {
-            lappend cells [dict get $point $group]
+        if {![dict exists $measured $name]} {
+            continue
         }
+        set result [dict get $measured $name]
+        set mark [expr {$name eq $chosen ? "**$name**" : $name}]
+        set cells [list $mark {*}[dict values [widths $point]]]
         foreach key {delay_ps energy_fj} digits {1 2} {
             foreach corner {tt ss} {
-                lappend cells [number [dict get $row $corner $key] $digits]
+                set pair {}
+                foreach kind {schematic extracted} {
+                    lappend pair [number [dict get $result $kind $corner $key] $digits]
+                }
+                lappend cells [join $pair " / "]
             }
         }
+        lappend cells [number [expr {max([worst_check [dict get $result schematic]], [worst_check [dict get $result extracted]])}] 3]
+        lappend lines "| [join $cells { | }] |"
+    }
+    lappend lines ""
+
+    lappend lines "## Ratios" ""
+    lappend lines "Ratios of the extracted chain to the reference chain at the same corner."
+    lappend lines ""
+    lappend lines "| point | delay tt | delay ss | energy tt | energy ss | EDP tt | EDP ss | within $delay_limit | edge |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    set rows [extracted_rows $measured]
+    set within 0
+    foreach point $points {
+        set name [dict get $point name]
+        if {![dict exists $rows $name]} {
+            continue
+        }
+        set row [dict get $rows $name]
+        set ratio [ratios $row $base]
+        set mark [expr {$name eq $chosen ? "**$name**" : $name}]
+        set cells [list $mark]
         foreach key {delay energy edp} {
             foreach corner {tt ss} {
                 lappend cells [number [dict get $ratio $corner $key] 3]
             }
         }
-        lappend cells [number [worst_check $row] 3]
+        set inside [expr {[worst_delay $row $base] <= $delay_limit}]
+        incr within $inside
+        lappend cells [expr {$inside ? "yes" : "no"}]
+        set flags [edge_flags $point]
         lappend cells [expr {[llength $flags] ? [join $flags {, }] : "none"}]
         lappend lines "| [join $cells { | }] |"
+    }
+    lappend lines ""
+
+    lappend lines "## Dropped points" ""
+    if {[dict size $dropped] == 0} {
+        lappend lines "No point was dropped."
+    } else {
+        lappend lines "| point | n_carry | n_rest | p_carry | p_rest | step | reason |"
+        lappend lines "|---|---|---|---|---|---|---|"
+        foreach point $points {
+            set name [dict get $point name]
+            if {[dict exists $dropped $name]} {
+                set drop [dict get $dropped $name]
+                set reason [string map {| /} [dict get $drop reason]]
+                lappend lines "| $name | [join [dict values [widths $point]] { | }] | [dict get $drop step] | $reason |"
+            }
+        }
     }
     lappend lines ""
 
     set point [lsearch -inline -index 1 $points $chosen]
     set row [dict get $rows $chosen]
     set ratio [ratios $row $base]
-    set within 0
-    foreach candidate $points {
-        if {[worst_delay [dict get $rows [dict get $candidate name]] $base] <= $delay_limit} {
-            incr within
-        }
-    }
     lappend lines "## Choice" ""
-    lappend lines "$within of the [llength $points] points meet the delay limit at both corners, and point $chosen is chosen."
+    lappend lines "[dict size $measured] of the [llength $points] points were measured and [dict size $dropped] dropped. $within meet the delay limit at both corners, and point $chosen is chosen."
     lappend lines ""
     lappend lines "| group | width um | edge |"
     lappend lines "|---|---|---|"
-    foreach group {n_carry n_rest p_carry p_rest} {
+    foreach group $groups {
         set flag none
         foreach item [edge_flags $point] {
             if {[lindex $item 0] eq $group} {
@@ -517,34 +568,81 @@ proc trecs::sizing::report {rows points chosen} {
     return [join $lines \n]
 }
 
-proc trecs::sizing::worst_check {row} {
-    set worst 0
-    dict for {corner figures} $row {
-        set worst [expr {max($worst, [dict get $figures energy_check_pct])}]
+# The run as the report names it: the commit, whether the tree held other
+# changes, the date, the job count and the wall time.
+proc trecs::sizing::run_summary {jobs seconds points} {
+    set root $::trecs::root
+    set commit unknown
+    set changed ""
+    if {![catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} hash]} {
+        set commit $hash
+        if {![catch {exec git -C $root status --porcelain --untracked-files=no 2>/dev/null} status] && [string trim $status] ne ""} {
+            set changed " with uncommitted changes"
+        }
     }
-    return $worst
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    return "`make sizing` at commit $commit$changed on $date, $points points over $jobs worker processes in [format %.0f $seconds] s."
 }
 
-proc trecs::sizing::sweep {output} {
+proc trecs::sizing::sweep {output jobs} {
     variable cell
-    variable driver
     variable reference
+    variable reference_bench
     set root $::trecs::root
-    set extracted [file join $root build extracted $reference.spice]
-    if {![file readable $extracted]} {
-        error "no extracted netlist at $extracted, so run signoff extract signoff/trecs.toml $reference"
+    set started [clock milliseconds]
+    foreach name [list $reference trecs_inv_1] {
+        set path [trecs::netlist::extracted $name]
+        if {![file readable $path]} {
+            error "no extracted netlist at $path, so run signoff extract signoff/trecs.toml $name"
+        }
     }
-    set schematics [dict create]
-    foreach name [list $cell $driver] {
-        dict set schematics $name [file join $root cells $name $name.spice]
+    magicrc
+    trecs::spice::model_library
+    foreach tool {magic signoff ngspice} {
+        if {[auto_execok $tool] eq {}} {
+            error "$tool is not on the PATH"
+        }
     }
 
+    set base [file join $root build sizing]
     set points [grid]
-    set rows [simulate [file join $root build sizing] $schematics $extracted $points]
-    check_energy $rows
-    set candidates [dict remove $rows reference]
-    set chosen [select $candidates [dict get $rows reference]]
+    foreach point $points {
+        check_widths $point
+    }
 
-    trecs::write_file $output "[report $rows $points $chosen]\n"
-    return $chosen
+    # reference chain
+    set jobs_started {}
+    foreach corner [dict keys $trecs::chain::corners] {
+        set deck [trecs::spice::write_deck [file join $base reference $corner] $reference_bench.spice \
+            [trecs::chain::deck $reference_bench $corner]]
+        lappend jobs_started [trecs::spice::start $deck]
+    }
+    set logs [trecs::spice::finish $jobs_started]
+    set reference_row [dict create]
+    foreach corner [dict keys $trecs::chain::corners] log $logs {
+        dict set reference_row $corner [trecs::chain::figures $log]
+    }
+
+    # points
+    set folders {}
+    set commands {}
+    foreach point $points {
+        set folder [file join $base [dict get $point name]]
+        lappend folders $folder
+        lappend commands [list [info nameofexecutable] [file join $root char sizing.tcl] -point $folder $point]
+    }
+    set outcomes [workers $commands $jobs]
+    lassign [gather $points $folders $outcomes] measured dropped
+    if {[dict size $measured] == 0} {
+        error "every point was dropped, see the logs under $base"
+    }
+    check_energy [dict create reference $reference_row]
+    check_energy [extracted_rows $measured]
+    check_energy [dict map {name result} $measured {dict get $result schematic}]
+    set chosen [select [extracted_rows $measured] $reference_row]
+
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set run [dict create summary [run_summary $jobs $seconds [llength $points]]]
+    trecs::write_file $output "[report $reference_row $measured $dropped $points $chosen $run]\n"
+    return [list $chosen [dict size $measured] [dict size $dropped] $seconds]
 }

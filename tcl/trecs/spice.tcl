@@ -66,7 +66,10 @@ proc trecs::spice::models {corner} {
 # card can't instantiate ("could not find a valid modelname"), so the kit
 # devices of a hand schematic are written as X cards, as sign-off does.
 proc trecs::spice::schematic {path} {
-    set text [trecs::read_file $path]
+    return [kit_cards [trecs::read_file $path]]
+}
+
+proc trecs::spice::kit_cards {text} {
     set lines {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*m\S*\s.*\msky130_fd_pr__} $line]} {

@@ -9,9 +9,9 @@ TRECS is a standard-cell library for the SKY130 process, drawn to answer one que
 | trecs_inv_1 | Y = !A | 3 | nfet 0.65 um, pfet 1.0 um |
 | trecs_xor2_1 | X = A ^ B | 7 | NOR2 feeding an AOI21, 10 devices, nfet 0.42 um, pfet 0.64 um |
 | trecs_ha_1 | COUT = A & B, SUM = A ^ B | 12 | NAND2 and inverter, OAI21 and inverter, 14 devices, nfet 0.42 um, pfet 0.64 um |
-| trecs_maj3i_1 | Y = !((A & B) \| (A & C) \| (B & C)) | 7 | mirror majority, 10 devices |
+| trecs_maj3i_1 | Y = !((A & B) \| (A & C) \| (B & C)) | 7 | mirror majority, 10 devices, nfet 0.42 um, pfet 0.64 um on the carry path and 0.42 um in the A B stack |
 
-The cell table in `cells/library.tcl` holds each cell's sites, pins, function and device widths. Each cell has a Magic script, `cells/CELL/layout.tcl`, that paints and labels it, and a schematic, `cells/CELL/CELL.spice`, written apart from the layout. The widths of `trecs_maj3i_1` come from the carry sizing sweep in `reports/sizing.md`. The doc folder holds the reference manual.
+The cell table in `cells/library.tcl` holds each cell's sites, pins, function and device widths. Each cell has a Magic script, `cells/CELL/layout.tcl`, that paints and labels it, and a schematic, `cells/CELL/CELL.spice`, written apart from the layout. Each device of the schematic gives its width as `w={NAME}`, where NAME is one of the cell's widths in the table, so the layout and the schematic take the same figure. tcl/write_schematic.tcl fills in the widths and writes build/schematics/CELL.spice, the schematic that sign-off and extraction read. The widths of `trecs_maj3i_1` come from the carry sizing sweep in `reports/sizing.md`. The doc folder holds the reference manual.
 
 ## Blocks
 
@@ -30,6 +30,10 @@ Each carry chain is measured by a bench of four carry cells in series, driven by
 |---|---|---|
 | chain_mirror | benches/chain_mirror.sp | 4 x trecs_maj3i_1 |
 | chain_maj3 | benches/chain_maj3.sp | 4 x sky130_fd_sc_hd__maj3_1, the reference |
+
+## Carry sizing
+
+`make sizing` sets the widths of a carry cell from its extracted layout. Each point of a grid of widths, one width per group of devices in the cell table, is drawn by the cell's own layout script as a cell of its own in build/sizing/POINT/. Sign-off's drc checks it there, `signoff extract` matches it against that point's schematic, and the chain bench runs on it at tt and ss, once extracted and once as a schematic. A point whose layout, DRC or extraction fails is dropped and listed. Among the other points, the one of least energy at tt whose chain delay is at most 0.45 of the maj3_1 chain at both corners is chosen. Each point runs as a worker process, one per core, with one single-threaded ngspice process per simulation. The sweep writes reports/sizing.md, which names its run.
 
 ## Views
 
@@ -84,10 +88,10 @@ Run the tests and sign-off:
 | char | build/lib/trecs__tt_025C_1v80.lib and build/lib/trecs__ss_100C_1v60.lib, JOBS ngspice processes at once (the core count by default) |
 | bins | reports/bins.csv, the device model study, with its decks and logs under build/bins/ |
 | ladder | checks every extracted device against the bins of both model sets |
-| sizing | reports/sizing.md, the carry sizing sweep |
+| sizing | reports/sizing.md and build/sizing/POINT/, the carry sizing sweep, about 8 minutes on 8 cores |
 | density | reports/density.md, a dense 64-bit chain of trecs_maj3i_1 routed once in build/density/, outside CI |
 | blocks | build/blocks/NAME/ for every block, one flow run folder each, NUM_CORES threads per flow (2 by default) |
-| schematics | build/schematics/NAME.spice, each block's schematic from its structural Verilog |
+| schematics | build/schematics/NAME.spice, each cell's schematic with the table's widths and each block's schematic from its structural Verilog |
 | views | the committed LEF, Liberty and Verilog, from build/ |
 | test | the tcltest suites, then `signoff run signoff/trecs.toml` |
 
