@@ -160,7 +160,7 @@ tests/blocks.test compares the instances of each final netlist with those of the
 
 In sign-off, trecs_inc4_rivals is the routed block, which must use every row cell as now drawn and pass DRC and LVS. trecs_inc4_mirror is also a cell with row = false, whose layout is the routed GDS, and it passes drc, lvs, pex and logic at tt and ss.
 
-`make -j2 blocks` on this machine (8 cores, NUM_CORES = 2 for each flow), in the change that put the pins of trecs_maj3i_1 on their own tracks, gave the figures below, and sign-off's pex of that change gave the extracted wiring. The rivals block holds the same cells today and came out with the same floorplan, wire length and routing passes.
+`make -j2 blocks` on this machine (8 cores, NUM_CORES = 2 for each flow), in the change that sized trecs_maj3i_1 on its extracted layout, gave the figures below, and sign-off's pex of that change gave the extracted wiring. The rivals block holds the same cells and came out with the same floorplan and routing passes, and 274 um of wire.
 
 .. list-table::
    :header-rows: 1
@@ -174,12 +174,12 @@ In sign-off, trecs_inc4_rivals is the routed block, which must use every row cel
    * - utilisation
      - 55% from the 18 cells, 62% with the taps
    * - taps and fill
-     - 16 taps, 31 fill cells
+     - 16 taps, 28 fill cells
    * - wire
-     - 288 um
+     - 280 um
    * - detailed routing
-     - 2 passes, 8 violations after the first
+     - 2 passes, 7 violations after the first
    * - extracted wiring
-     - 104.8 fF
+     - 102.0 fF
    * - flow time
-     - about 67 s with the rivals block beside it
+     - about 90 s with the rivals block beside it

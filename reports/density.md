@@ -9,9 +9,9 @@ The detailed router's log (build/density/logs/sky130hd/trecs_chain64/base/5_2_ro
 
 | pass | violations |
 |---|---|
-| 1 | 44 |
-| 2 | 43 |
-| 3 | 22 |
+| 1 | 58 |
+| 2 | 48 |
+| 3 | 52 |
 | 4 | 0 |
 
 ## First-pass markers by cell
@@ -20,12 +20,11 @@ The router writes no marker report for its first pass, so blocks/density/first_p
 
 | cell | instances | markers |
 |---|---|---|
-| trecs_maj3i_1 | 64 | 40 |
-| sky130_fd_sc_hd__inv_1 | 128 | 3 |
+| trecs_maj3i_1 | 64 | 49 |
+| sky130_fd_sc_hd__inv_1 | 128 | 9 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 59 | 0 |
 | trecs_inv_1 | 64 | 0 |
-| outside every cell | | 1 |
-| total | 315 | 44 |
+| total | 315 | 58 |
 
 ## Access points of the TRECS cells
 
@@ -36,6 +35,6 @@ The router's pin access in the same pass (build/density/access.txt) gives the po
 | trecs_inv_1 | A | li1 | 0.230 | 1.190 | 64 |
 | trecs_inv_1 | Y | li1 | 1.150 | 1.190 | 64 |
 | trecs_maj3i_1 | A | li1 | 1.840 | 1.190 | 64 |
-| trecs_maj3i_1 | B | li1 | 2.530 | 1.530 | 64 |
+| trecs_maj3i_1 | B | li1 | 2.530 | 1.190 | 64 |
 | trecs_maj3i_1 | C | li1 | 0.230 | 1.190 | 64 |
 | trecs_maj3i_1 | Y | li1 | 0.850 | 0.850 | 64 |
