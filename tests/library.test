@@ -235,6 +235,21 @@ test library-5.8 {a refused width leaves the table as it was} -body {
     trecs::cell_get trecs_probe_1 widths
 } -result {nfet 0.42 pfet 0.42}
 
+# logged commands
+
+set runs [file normalize build/tests/library/run]
+file mkdir $runs
+
+test library-6.1 {a command's exit status comes back and its output goes to the log} -body {
+    set status [trecs::run_logged $runs $runs/exit.log {sh -c {echo refused; exit 3}}]
+    list $status [trecs::read_file $runs/exit.log]
+} -result {3 {refused
+}}
+
+test library-6.2 {a tool that is not there fails instead of giving a status} -body {
+    trecs::run_logged $runs $runs/missing.log {trecs_no_such_tool}
+} -returnCodes error -match glob -result {trecs_no_such_tool did not run: *}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -154,13 +154,6 @@ on_limit at ss: energy_check_pct 1.000 is not under 1.0}
         trecs::sizing::workers [list {sh -c {echo first}}] 0
     } -returnCodes error -result {the process limit must be a positive whole number, not '0'}
 
-    test sizing-run-1 {a tool that is not there fails instead of dropping the point} -body {
-        variable root
-        set folder [file join $root build tests sizing run]
-        file mkdir $folder
-        trecs::sizing::run_logged $folder [file join $folder missing.log] {trecs_no_such_tool}
-    } -returnCodes error -match glob -result {trecs_no_such_tool did not run: *}
-
     # point builds
     # Each planted fault is a patch applied to a scratch copy of the cells,
     # the drivers and the specification's limits.

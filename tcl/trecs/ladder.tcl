@@ -21,12 +21,10 @@ namespace eval trecs::ladder {
 
 proc trecs::ladder::folders {} {
     variable kit_folders
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
-        error "PDK_ROOT is not set, so the sky130 models can't be found"
-    }
+    set kit [trecs::kit_folder "the sky130 models"]
     set result [dict create]
     foreach {name folder} $kit_folders {
-        dict set result $name [file join $::env(PDK_ROOT) sky130A libs.tech $folder]
+        dict set result $name [file join $kit libs.tech $folder]
     }
     return $result
 }

@@ -74,19 +74,8 @@ proc trecs::width {name device} {
 # renames the subcircuit, as the sizing sweep does for each point.
 proc trecs::schematic {cell {widths {}} {name {}}} {
     variable root
-    variable cells
     set table [cell_get $cell widths]
-    if {$widths ne {}} {
-        set saved $cells
-        try {
-            set_widths $cell $widths
-            set widths [cell_get $cell widths]
-        } finally {
-            set cells $saved
-        }
-    } else {
-        set widths $table
-    }
+    set widths [merged_widths $cell $widths]
     if {$name eq {}} {
         set name $cell
     }
@@ -137,6 +126,11 @@ proc trecs::schematic {cell {widths {}} {name {}}} {
 # Widths that replace some of a cell's, for one build of the sizing sweep.
 proc trecs::set_widths {cell widths} {
     variable cells
+    dict set cells $cell widths [merged_widths $cell $widths]
+}
+
+# The cell's widths with those given in their place, each given one checked.
+proc trecs::merged_widths {cell widths} {
     set table [cell_get $cell widths]
     if {[catch {dict size $widths}]} {
         error "cell $cell: the widths '$widths' are not a list of names and um"
@@ -149,7 +143,15 @@ proc trecs::set_widths {cell widths} {
             error "cell $cell: width of $key must be a positive number of um, not '$width'"
         }
     }
-    dict set cells $cell widths [dict merge $table $widths]
+    return [dict merge $table $widths]
+}
+
+# The sky130A folder of the PDK, for finding what.
+proc trecs::kit_folder {what} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
+        error "PDK_ROOT is not set, so $what can't be found"
+    }
+    return [file join $::env(PDK_ROOT) sky130A]
 }
 
 proc trecs::read_file {path} {
@@ -176,4 +178,23 @@ proc trecs::write_file {path text} {
         return -options $options $message
     }
     return $path
+}
+
+# A command run to its end, its output in a log. Returns its exit status.
+proc trecs::run_logged {folder log command} {
+    set saved [pwd]
+    cd $folder
+    try {
+        set status 0
+        if {[catch {exec {*}$command < /dev/null > $log 2>@1} message options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                error "[lindex $command 0] did not run: $message"
+            }
+            set status [lindex $code 2]
+        }
+    } finally {
+        cd $saved
+    }
+    return $status
 }

@@ -132,25 +132,6 @@ proc trecs::sizing::prepare {folder point} {
     trecs::write_file [file join $folder $name.spice] [trecs::schematic $cell [widths $point] $name]
 }
 
-# A command run to its end, its output in a log. Returns its exit status.
-proc trecs::sizing::run_logged {folder log command} {
-    set saved [pwd]
-    cd $folder
-    try {
-        set status 0
-        if {[catch {exec {*}$command < /dev/null > $log 2>@1} message options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] ne "CHILDSTATUS"} {
-                error "[lindex $command 0] did not run: $message"
-            }
-            set status [lindex $code 2]
-        }
-    } finally {
-        cd $saved
-    }
-    return $status
-}
-
 proc trecs::sizing::log_lines {path pattern} {
     set found {}
     foreach line [split [trecs::read_file $path] \n] {
@@ -162,10 +143,7 @@ proc trecs::sizing::log_lines {path pattern} {
 }
 
 proc trecs::sizing::magicrc {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
-        error "PDK_ROOT is not set, so Magic's sky130A startup file can't be found"
-    }
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set path [file join [trecs::kit_folder "Magic's sky130A startup file"] libs.tech magic sky130A.magicrc]
     if {![file readable $path]} {
         error "no Magic startup file at $path"
     }
@@ -183,9 +161,10 @@ proc trecs::sizing::build {folder point} {
     # Magic's driver takes the project root from its working folder.
     set command [list env TRECS_CELL=$cell TRECS_NAME=$name "TRECS_WIDTHS=[widths $point]" TRECS_OUTPUT=$folder \
         magic -dnull -noconsole -rcfile [magicrc] [file join $root tcl magic_cell.tcl]]
+
     # Only the layout script's own refusal drops the point.
     set log [file join $folder magic.log]
-    if {[run_logged $root $log $command] != 0 || ![file exists [file join $folder $name.gds]]} {
+    if {[trecs::run_logged $root $log $command] != 0 || ![file exists [file join $folder $name.gds]]} {
         set reasons [log_lines $log {^magic_cell: .*layout\.tcl:[0-9]+: }]
         if {[llength $reasons] == 0} {
             set reasons [log_lines $log {^magic_cell:}]
@@ -197,7 +176,7 @@ proc trecs::sizing::build {folder point} {
     # Only a drc that ran and failed drops the point. One that could not
     # run stops the sweep.
     set log [file join $folder drc.log]
-    set status [run_logged $folder $log [list signoff run signoff/point.toml --only drc]]
+    set status [trecs::run_logged $folder $log [list signoff run signoff/point.toml --only drc]]
     set verdict [lindex [log_lines $log {^SIGNOFF }] end]
     set passed [expr {$status == 0 && [string match "SIGNOFF PARTIAL*" $verdict] && [llength [log_lines $log {^PASS +drc }]] == 1}]
     if {!$passed} {
@@ -209,7 +188,7 @@ proc trecs::sizing::build {folder point} {
     }
 
     set log [file join $folder extract.log]
-    set status [run_logged $folder $log [list signoff extract signoff/point.toml $name]]
+    set status [trecs::run_logged $folder $log [list signoff extract signoff/point.toml $name]]
     set netlist [file join $folder build extracted $name.spice]
     if {$status == 0 && [file exists $netlist]} {
         return {}
@@ -257,48 +236,14 @@ proc trecs::sizing::measure {folder point} {
 # worker processes
 
 proc trecs::sizing::workers {commands limit} {
-    variable running
-    variable outputs
-    if {![string is integer -strict $limit] || $limit < 1} {
-        error "the process limit must be a positive whole number, not '$limit'"
-    }
-    set running 0
-    set next 0
-    set channels {}
-    array unset outputs
-    while {$next < [llength $commands] || $running > 0} {
-        while {$running < $limit && $next < [llength $commands]} {
-            set channel [open |[list {*}[lindex $commands $next] < /dev/null 2>@1] r]
-            fconfigure $channel -blocking 0
-            set outputs($channel) {}
-            fileevent $channel readable [list [namespace current]::collect $channel]
-            lappend channels $channel
-            incr running
-            incr next
-        }
-        vwait [namespace current]::running
-    }
-    set results {}
-    foreach channel $channels {
-        fconfigure $channel -blocking 1
-        set status 0
-        if {[catch {close $channel} message options]} {
-            set code [dict get $options -errorcode]
-            set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-        }
-        lappend results [list $status $outputs($channel)]
-    }
-    return $results
+    set jobs [trecs::spice::schedule $commands $limit [namespace current]::start_worker]
+    return [lmap job $jobs {lrange [trecs::spice::reap $job] 0 1}]
 }
 
-proc trecs::sizing::collect {channel} {
-    variable running
-    variable outputs
-    append outputs($channel) [read $channel]
-    if {[eof $channel]} {
-        fileevent $channel readable {}
-        incr running -1
-    }
+proc trecs::sizing::start_worker {command} {
+    set channel [open |[list {*}$command < /dev/null 2>@1] r]
+    fconfigure $channel -blocking 0
+    return [dict create channel $channel started [clock milliseconds]]
 }
 
 # Points whose worker wrote no result stop the sweep. The others are

@@ -48,10 +48,7 @@ proc trecs::spice::userinit_dir {} {
 # The continuous models in libs.tech/combined are the ones that sign-off
 # simulates. The binned ones in libs.tech/ngspice serve the device study.
 proc trecs::spice::model_library {{folder combined}} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
-        error "PDK_ROOT is not set, so the sky130 models can't be found"
-    }
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech $folder sky130.lib.spice]
+    set path [file join [trecs::kit_folder "the sky130 models"] libs.tech $folder sky130.lib.spice]
     if {![file readable $path]} {
         error "no model library at $path"
     }
@@ -141,6 +138,13 @@ proc trecs::spice::watch {job} {
 
 # Every deck run with at most limit processes at once, logs in order.
 proc trecs::spice::pool {decks limit} {
+    return [close_all [schedule $decks $limit [namespace current]::start]]
+}
+
+# Each item started by starter, a command that returns a job with a channel
+# and its start time, with at most limit running at once. Returns the jobs,
+# all ended, in order. The sizing sweep runs its worker processes here too.
+proc trecs::spice::schedule {items limit starter} {
     variable running
     if {![string is integer -strict $limit] || $limit < 1} {
         error "the process limit must be a positive whole number, not '$limit'"
@@ -148,9 +152,9 @@ proc trecs::spice::pool {decks limit} {
     set jobs {}
     set running 0
     set next 0
-    while {$next < [llength $decks] || $running > 0} {
-        while {$running < $limit && $next < [llength $decks]} {
-            set job [start [lindex $decks $next]]
+    while {$next < [llength $items] || $running > 0} {
+        while {$running < $limit && $next < [llength $items]} {
+            set job [{*}$starter [lindex $items $next]]
             lappend jobs $job
             incr running
             incr next
@@ -158,31 +162,38 @@ proc trecs::spice::pool {decks limit} {
         }
         vwait [namespace current]::running
     }
-    return [close_all $jobs]
+    return $jobs
+}
+
+# An ended job's exit status, output and run time in seconds.
+proc trecs::spice::reap {job} {
+    variable output
+    variable ended
+    set channel [dict get $job channel]
+    set text $output($channel)
+    unset output($channel)
+    set elapsed [expr {($ended($channel) - [dict get $job started]) / 1000.0}]
+    unset ended($channel)
+    set status 0
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        } else {
+            set status "failed ($message)"
+        }
+    }
+    return [list $status $text $elapsed]
 }
 
 proc trecs::spice::close_all {jobs} {
-    variable output
-    variable ended
     variable seconds
     set logs {}
     set problems {}
     foreach job $jobs {
-        set channel [dict get $job channel]
-        set text $output($channel)
-        unset output($channel)
-        set seconds([dict get $job deck]) [expr {($ended($channel) - [dict get $job started]) / 1000.0}]
-        unset ended($channel)
-        set status 0
-        fconfigure $channel -blocking 1
-        if {[catch {close $channel} message options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] eq "CHILDSTATUS"} {
-                set status [lindex $code 2]
-            } else {
-                set status "failed ($message)"
-            }
-        }
+        lassign [reap $job] status text elapsed
+        set seconds([dict get $job deck]) $elapsed
         set log [open [dict get $job log] w]
         puts -nonewline $log $text
         close $log

@@ -221,11 +221,8 @@ proc trecs::timing::liberties {corner cells} {
     set library [dict get $corners $corner library]
     set paths [list [file join $::trecs::root lib $library.lib]]
     if {[llength [lsearch -all -glob $cells ${kit}__*]]} {
-        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
-            error "PDK_ROOT is not set, so the kit's Liberty can't be found"
-        }
         set name ${kit}__[string range $library [string length trecs__] end]
-        lappend paths [file join $::env(PDK_ROOT) sky130A libs.ref $kit lib $name.lib]
+        lappend paths [file join [trecs::kit_folder "the kit's Liberty"] libs.ref $kit lib $name.lib]
     }
     return $paths
 }
@@ -289,16 +286,8 @@ proc trecs::timing::run {bench corner folder {liberties {}}} {
     set script [trecs::write_file [file join $folder $bench.sta] [script $chain $liberties $verilog]]
     set log [file join $folder $bench.log]
 
-    set status 0
-    if {[catch {exec sta -no_init -no_splash -threads 1 -exit $script 2>@1} text options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "OpenSTA did not run: $text"
-        }
-        set status [lindex $code 2]
-        regsub {\n?child process exited abnormally$} $text {} text
-    }
-    trecs::write_file $log $text\n
+    set status [trecs::run_logged $folder $log [list sta -no_init -no_splash -threads 1 -exit $script]]
+    set text [string trimright [trecs::read_file $log] \n]
     if {$status != 0} {
         error "OpenSTA stopped with status $status on $script:\n$text"
     }
