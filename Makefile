@@ -43,12 +43,12 @@ $(CELL_SCHEMATICS): build/schematics/%.spice: cells/$$*/$$*.spice cells/library.
 
 lef: build/lef/trecs.lef
 
-build/lef/trecs.lef: $(CELLS:%=build/gds/%.gds) tcl/write_lef.tcl tcl/trecs/lef.tcl cells/library.tcl
-	tclsh tcl/write_lef.tcl build/lef/trecs.lef $(CELLS:%=build/lef/cells/%.lef)
+build/lef/trecs.lef: $(CELLS:%=build/gds/%.gds) tcl/write_lef.tcl tcl/trecs/lef.tcl tcl/trecs/library.tcl cells/library.tcl $$(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+	FLOW_HOME=$(FLOW_HOME) tclsh tcl/write_lef.tcl build/lef/trecs.lef $(CELLS:%=build/lef/cells/%.lef)
 
 verilog: build/verilog/trecs.v
 
-build/verilog/trecs.v: cells/library.tcl tcl/write_verilog.tcl tcl/trecs/verilog.tcl tcl/trecs/liberty_read.tcl build/lib/trecs__tt_025C_1v80.lib
+build/verilog/trecs.v: cells/library.tcl tcl/write_verilog.tcl tcl/trecs/verilog.tcl tcl/trecs/library.tcl build/lib/trecs__tt_025C_1v80.lib
 	tclsh tcl/write_verilog.tcl build/verilog/trecs.v build/lib/trecs__tt_025C_1v80.lib
 
 extract: build/extracted/stamp
@@ -109,7 +109,7 @@ blocks: $(foreach block,$(BLOCKS),build/blocks/$(block)/$(block).gds)
 # cell and block schematics, each block's written from its structural Verilog and never from the layout
 schematics: $(CELL_SCHEMATICS) $(foreach block,$(BLOCKS),build/schematics/$(block).spice)
 
-build/schematics/%.spice: tcl/write_block_schematic.tcl tcl/trecs/structural.tcl cells/library.tcl $$(call block_netlists,$$*) $$(wildcard cells/*/*.spice)
+build/schematics/%.spice: tcl/write_block_schematic.tcl tcl/trecs/blocks.tcl tcl/trecs/netlist.tcl tcl/trecs/library.tcl cells/library.tcl verilog/trecs.v $$(call block_netlists,$$*) $$(wildcard cells/*/*.spice)
 	@mkdir -p build/schematics
 	tclsh tcl/write_block_schematic.tcl $@ $* $(call block_netlists,$*) >/dev/null
 
@@ -117,7 +117,7 @@ build/schematics/%.spice: tcl/write_block_schematic.tcl tcl/trecs/structural.tcl
 # so each block runs the whole flow in one make, with the project's make flags kept out.
 # The detailed router's report is empty when it leaves no violation.
 define block_rules
-build/blocks/$(1)/$(1).gds build/blocks/$(1)/$(1).odb build/blocks/$(1)/$(1).v &: $(call block_netlists,$(1)) $(patsubst %,build/gds/%.gds,$(call block_cells,$(1))) build/lef/trecs.lef lib/trecs__tt_025C_1v80.lib blocks/$(1)/config.mk $(BLOCK_FLOW)
+build/blocks/$(1)/$(1).gds build/blocks/$(1)/$(1).odb build/blocks/$(1)/$(1).v &: $(call block_netlists,$(1)) $(patsubst %,build/gds/%.gds,$(call block_cells,$(1))) build/lef/trecs.lef lib/trecs__tt_025C_1v80.lib blocks/$(1)/config.mk $(BLOCK_FLOW) | build/schematics/$(1).spice
 	rm -rf build/blocks/$(1)
 	mkdir -p build/blocks/$(1)
 	cd build/blocks/$(1) && MAKEFLAGS= TMPDIR=/tmp make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/$(1)/config.mk \

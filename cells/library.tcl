@@ -1,6 +1,4 @@
-# Every TRECS cell: its width in unithd sites, pins, function and device widths.
-# Functions use Liberty's operators (! & | ^) over the cell's own input names.
-# Device widths are in um, and each lies on the ladder of both model sets.
+# Widths are in um and must lie on the ladder of both model sets.
 
 trecs::cell trecs_inv_1 {
     sites    3

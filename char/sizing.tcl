@@ -4,7 +4,7 @@ package require trecs
 
 set usage "usage: tclsh char/sizing.tcl ?-jobs N? REPORT\n       tclsh char/sizing.tcl -point FOLDER POINT"
 
-# one point, as the sweep's worker processes run it
+# one point, in a worker
 if {[lindex $argv 0] eq "-point"} {
     if {[llength $argv] != 3} {
         puts stderr $usage

@@ -132,7 +132,7 @@ Every rival block uses one floorplan rule, in blocks/floorplan.mk, so that the b
    * - seed
      - OR_SEED = 1
 
-Global placement has no seed, so the same settings give the same placement every time. The placement study varies the placement through these settings instead.
+Global placement has no seed, so the same settings give the same placement every time.
 
 Outputs
 -------
@@ -149,14 +149,39 @@ Outputs
    * - build/blocks/NAME/NAME.v
      - the final netlist with the taps and fill, which the flow's 6_final.v leaves out
    * - build/schematics/NAME.spice
-     - the block's schematic, written by tcl/write_block_schematic.tcl from the structural Verilog and never from the layout
+     - the block's schematic, written by tcl/write_block_schematic.tcl from the structural Verilog and never from the layout, as the next section describes
 
 The flow writes pin shapes on datatype 16 only, and the plan records that Magic's extraction then leaves every port unconnected, which the copy prevents. A Magic extraction of a stand-in block here with the PDK's magicrc found the same ports with and without the copy, so the copy is kept for the case that the plan records. The make rule fails when the detailed router leaves a violation.
+
+Block schematic
+---------------
+
+tcl/write_block_schematic.tcl writes the schematic that sign-off's lvs compares with the routed block. Yosys reads the block's structural Verilog with the cell models of verilog/trecs.v as blackboxes, runs `hierarchy -check`, flattens the design and runs `check -assert`, and writes it as JSON in build/schematics/yosys/NAME/. The writer reads the JSON with tcllib's json package. It writes one X line per cell instance in the order of the netlist text, with the nodes in the order of the cell's .subckt line in cells/CELL/CELL.spice, VPB on VPWR and VNB on VGND. Bus bits keep their Verilog names, such as A[0], a net inside a submodule takes the instance's name and an underscore, and an open output gets a net of its own named after the instance and pin.
+
+The writer stops before it writes anything, and names the instance and pin or quotes Yosys, in each of these cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Found by
+   * - two drivers on one net, an output port or an input on a net that nothing drives
+     - Yosys's check -assert
+   * - an instance of a cell that is neither a TRECS cell nor a module read, or a pin that the cell lacks
+     - Yosys's hierarchy -check
+   * - a cell input that is absent, empty, as in .B(), or tied to a constant
+     - the writer, from the JSON
+   * - any warning of Yosys
+     - the writer, from Yosys's log
+
+Each block's flow rule waits for the block's schematic, so a refused netlist stops make before the flow starts. Yosys keeps the last of two connections to one pin of an instance without a warning, so that case goes through (tests/misses).
+
+tcl/compare_instances.tcl reads a final netlist and the structural Verilog through Yosys in the same way, with the PDK's blackbox models of sky130_fd_sc_hd added for the kit's taps and fill.
 
 Verification
 ------------
 
-tests/blocks.test compares the instances of each final netlist with those of the structural Verilog, taps and fill aside, and fails on any extra, missing or re-mastered instance. It also checks that the ports given to sign-off for the mirror block are those of the schematic writer. tests/structural.test covers the reader, the schematic writer and the comparison on small cases.
+tests/blocks.test compares the instances of each final netlist with those of the structural Verilog, taps and fill aside, and fails on any extra, missing or re-mastered instance. It also checks that the ports given to sign-off for the mirror block are those of the schematic writer. tests/block_netlist.test covers the schematic writer, its refusals and the comparison on small cases.
 
 In sign-off, trecs_inc4_rivals is the routed block, which must use every row cell as now drawn and pass DRC and LVS. trecs_inc4_mirror is also a cell with row = false, whose layout is the routed GDS, and it passes drc, lvs, pex and logic at tt and ss.
 

@@ -22,7 +22,7 @@ Benches
      - 4 x sky130_fd_sc_hd__maj3_1
      - 1 0 on every stage
 
-The side inputs follow the incrementing operation of the blocks (A = 1111, B = 0000). The mirror block inverts the operands of its odd bits, so A and B swap on the second and fourth stage of chain_mirror, and each of its stages passes the carry inverted. The carry enters on C in both chains. These are the patterns of the carry sizing sweep of reports/sizing.md, and the benches must keep them, because the side inputs alone move the reference chain's delay by up to a fifth (Design review findings, B4).
+The side inputs follow the incrementing operation of the blocks (A = 1111, B = 0000). The mirror block inverts the operands of its odd bits, so A and B swap on the second and fourth stage of chain_mirror, and each of its stages passes the carry inverted. The carry enters on C in both chains. These are the patterns of the carry sizing sweep of reports/sizing.md, and the benches keep them, so that the sweep and sign-off measure the same chains.
 
 Circuit
 -------

@@ -19,7 +19,7 @@ Findings of the first review
      - The flow's port buffers and repairs add cells to a routed block, so the block no longer matches the schematic written from its Verilog and LVS fails.
      - high
      - Ports unbuffered, repairs skipped, TRECS instances dont_touch, a loose SDC.
-     - blocks/flow.mk sets DONT_BUFFER_PORTS = 1 and skips the repairs that have a setting, blocks/dont_touch.tcl marks every TRECS instance and signal net dont_touch for the two that have none, and the SDC has a 100 ns virtual clock. tests/blocks.test (blocks-1.1 and 1.2) compares the instances of both routed blocks with their structural Verilog, taps and fill aside, and blocks-1.3 shows the comparison failing on a final netlist with one instance cut out. tests/structural.test covers the comparison on extra buffers and decaps, missing and re-mastered instances. Sign-off's lvs matches trecs_inc4_mirror, 148 devices and 16 ports, against the schematic written from its Verilog.
+     - blocks/flow.mk sets DONT_BUFFER_PORTS = 1 and skips the repairs that have a setting, blocks/dont_touch.tcl marks every TRECS instance and signal net dont_touch for the two that have none, and the SDC has a 100 ns virtual clock. tests/blocks.test (blocks-1.1 and 1.2) compares the instances of both routed blocks with their structural Verilog, taps and fill aside, and blocks-1.3 shows the comparison failing on a final netlist with one instance cut out. tests/block_netlist.test covers the comparison on extra buffers and decaps, missing and re-mastered instances. Sign-off's lvs matches trecs_inc4_mirror, 148 devices and 16 ports, against the schematic written from its Verilog.
    * - O2
      - No routed block uses the flip-flop once it lands, so the routed check can never pass.
      - high
@@ -34,7 +34,7 @@ Findings of the first review
      - Magic's LEF of a row cell without properties has CLASS BLOCK, no SITE and an outline grown by the rails.
      - high
      - tcl/magic_cell.tcl paints each cell through the frame procedure of tcl/trecs/paint.tcl, which sets FIXED_BBOX, LEFclass CORE, LEFsite unithd and LEFsymmetry X Y.
-     - Sign-off's lef check on lef/trecs.lef, which passes for trecs_inv_1 and trecs_maj3i_1 in the CI run.
+     - Sign-off's lef check on lef/trecs.lef, which passes for all four cells in the sign-off run of .ci/run.
    * - O5
      - The platform's PDN names the supplies VDD and VSS, so block LVS and benches fail on port names.
      - high
@@ -44,7 +44,7 @@ Findings of the first review
      - Cells landed without Verilog fail sign-off's logic check.
      - high
      - Function-only Verilog written from the cell table by tcl/write_verilog.tcl, and merged LEF.
-     - Sign-off's logic check at tt and ss passes for both cells in the CI run. tests/verilog.test simulates every cell's model against its function.
+     - Sign-off's logic check at tt and ss passes for all four cells in the sign-off run of .ci/run. tests/verilog.test simulates every cell's model against its function.
    * - L2
      - Without a compatibility mode ngspice picks another bin for a device drawn on a bin edge than sign-off does.
      - medium
@@ -74,7 +74,7 @@ Findings of the first review
      - Characterisation with a fixed 2 ps step would take 28 minutes on 2 cores.
      - low
      - Adaptive steps, a stop time from slew and load, one process per cell, corner and related pin.
-     - char/characterise.tcl runs each cell, corner and related pin as one ngspice process with sign-off's tolerances and a stop time from slew and load, and refuses any run whose output has not settled. Both cells at both corners took 23.8 s with 8 processes and 61.8 s with 2 processes on 2 cores (`tclsh char/characterise.tcl -jobs N`, the second under taskset). Sign-off's arcs check re-simulates the tables and passes all 64 items at tt and ss.
+     - char/characterise.tcl runs each cell, corner and related pin as one ngspice process with sign-off's tolerances and a stop time from slew and load, and refuses any run whose output has not settled. In the run of .ci/run on a clean clone of commit b913b91 on this machine's 8 cores, the char step, all four cells at tt and ss beside the two block flows, took 81 s. No run on 2 cores has been made since the library grew to four cells. Sign-off's arcs check re-simulates the tables and passes all 187 items at tt and ss.
    * - B3
      - The energy estimate compared against C V squared instead of half of it, and summed only the wiring capacitance.
      - medium
@@ -84,7 +84,7 @@ Findings of the first review
      - Minimum-width rivals miss the delay goal against the extracted maj3_1 chain.
      - high
      - A sizing sweep against the extracted reference sets the widths before layout.
-     - The sweep of make sizing, whose table and chosen widths are in reports/sizing.md, sizes on extracted layouts since the review after the first landing (R1, R2). Its selection is tested in tests/sizing.test. The minimum-width mirror of that sweep, point p001, reaches 0.540 of the reference delay at tt and 0.559 at ss once extracted, where its schematic gave 0.41, so the finding held once the layout was counted. The chosen point, with 0.64 um pfets on the carry path, reaches 0.427 and 0.407. The side inputs move the reference by up to a fifth (1280 ps with A high and B low on every stage, 1559 ps with the reverse), so the chain benches use the sweep's pattern.
+     - The sweep of make sizing, whose table and chosen widths are in reports/sizing.md, sizes on extracted layouts since the review after the first landing (R1, R2). Its selection is tested in tests/sizing.test. The minimum-width mirror of that sweep, point p001, reaches 0.540 of the reference delay at tt and 0.559 at ss once extracted, where its schematic gave 0.41, so the finding held once the layout was counted. The chosen point, with 0.64 um pfets on the carry path, reaches 0.427 and 0.407. The chain benches hold the side inputs in the sweep's pattern, so that the sweep and sign-off measure the same chains.
    * - B5
      - A window cut only in the quiet tail never moves energy_check_pct past 1%, so the energy window fault is never caught.
      - medium

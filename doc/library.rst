@@ -28,7 +28,7 @@ Every cell is one unithd row high and a whole number of sites wide.
    * - Devices
      - sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, L = 0.15 um, W at least 0.42 um. `make ladder` checks every extracted device against the bins of both model sets of the PDK.
    * - Pins
-     - li1, with the PDK's pin names. Each signal pin holds a whole mcon centred on a crossing of the sky130hd platform's metal1 tracks, which lie at 0.17 um plus multiples of 0.34 um in both directions. tests/pins.test checks this on lef/trecs.lef. The check reads only the pin shapes, so it shows that a crossing exists, not that it is free of the cell's other metal1 nor where the router reaches the pin.
+     - li1, with the PDK's pin names. Each signal pin holds a whole mcon centred on a crossing of the sky130hd platform's metal1 tracks, which lie at 0.17 um plus multiples of 0.34 um in both directions. tests/pins.test checks this on lef/trecs.lef as OpenROAD reads it. The check reads only the pin shapes, so it shows that a crossing exists, not that it is free of the cell's other metal1 nor where the router reaches the pin.
 
 The implant and threshold bands match those of the PDK's cells, so that neighbours merge them. Each cell script sets them as Magic mask hints through the frame procedure of tcl/trecs/paint.tcl, which also sets the abstract's properties (FIXED_BBOX, LEFclass CORE, LEFsite unithd, LEFsymmetry X Y). Without those properties Magic writes a row cell as CLASS BLOCK with no site.
 
@@ -42,37 +42,44 @@ Cells
      - Function
      - Sites
      - Area (um2)
+     - Devices
    * - trecs_inv_1
      - Y = !A
      - 3
      - 3.75
+     - 2, nfet 0.65 um, pfet 1.0 um
    * - trecs_xor2_1
      - X = A ^ B
      - 7
      - 8.76
+     - 10, nfet 0.42 um, pfet 0.64 um
    * - trecs_ha_1
      - COUT = A & B, SUM = A ^ B
      - 12
      - 15.01
+     - 14, nfet 0.42 um, pfet 0.64 um
    * - trecs_maj3i_1
      - Y = !((A & B) | (A & C) | (B & C))
      - 7
      - 8.76
+     - 10, in four groups of the carry sizing sweep
+
+The cell table in cells/library.tcl holds each cell's sites, pins, function and device widths. Each cell has a Magic script, cells/CELL/layout.tcl, that paints and labels it, and a schematic, cells/CELL/CELL.spice, written apart from the layout. Each device of the schematic gives its width as w={NAME}, where NAME is one of the cell's widths in the table, so the layout and the schematic take the same figure. tcl/write_schematic.tcl fills in the widths and writes build/schematics/CELL.spice, the schematic that sign-off and extraction read.
 
 trecs_inv_1
 ~~~~~~~~~~~
 
-One nfet of 0.65 um and one pfet of 1.0 um share a gate. The pfet width lies on a bin edge of the continuous model set. In a one-device .op run of ngspice 45 at tt under spice/.spiceinit, ngspice took it into the bin from 1.0 um to 3.0 um. The inverter drives the carry in of every chain bench and inverts the operands of the mirror rival's odd bits.
+One nfet of 0.65 um and one pfet of 1.0 um share a gate. tests/layout.test builds the cell in Magic at nfet 0.42, 0.52 and 0.65 um against pfet 0.42, 0.64, 0.84 and 1.0 um and requires no DRC error, and the layout script refuses wider devices. The pfet width lies on a bin edge of the continuous model set. In a one-device .op run of ngspice 45 at tt under spice/.spiceinit, ngspice took it into the bin from 1.0 um to 3.0 um. The inverter drives the carry in of every chain bench and inverts the operands of the mirror rival's odd bits.
 
 trecs_xor2_1
 ~~~~~~~~~~~~
 
-The exclusive or has ten devices, a NOR2 of A and B feeding an AOI21, X = !((A & B) | nor). The gates run B, A, A, B and the nor input of the AOI21, over one nfet strip and a pfet strip that breaks before the last gate. Every inner node is wired on li1, so the only metal1 is the rails. The nfets are 0.42 um and the pfets 0.64 um. The layout script takes both widths from the cell table. Magic's DRC found it clean with each of nfet 0.42 and 0.64 um against each of pfet 0.42, 0.64, 0.84 and 1.0 um. An nfet above about 0.65 um meets the gate contact row, and one above 0.73 um comes within 0.34 um of the well, so wider nfets would need folding.
+The exclusive or has ten devices, a NOR2 of A and B feeding an AOI21, X = !((A & B) | nor). The gates run B, A, A, B and the nor input of the AOI21, over one nfet strip and a pfet strip that breaks before the last gate. Every inner node is wired on li1, so the only metal1 is the rails. The nfets are 0.42 um and the pfets 0.64 um. The layout script takes both widths from the cell table. tests/layout.test builds the cell in Magic with each of nfet 0.42 and 0.64 um against each of pfet 0.42, 0.64, 0.84 and 1.0 um and requires no DRC error at any of them. An nfet above about 0.65 um meets the gate contact row, and one above 0.73 um comes within 0.34 um of the well, so wider nfets would need folding.
 
 trecs_ha_1
 ~~~~~~~~~~
 
-The half adder has fourteen devices. A NAND2 gives gn = !(A & B), an inverter of gn drives COUT, an OAI21 gives pn = !((A | B) & gn), and an inverter of pn drives SUM. Both outputs thus come from a static CMOS stage. Every inner node is wired on li1, so the only metal1 is the rails. The nfets are 0.42 um and the pfets 0.64 um, taken from the cell table, and the same width grid as for trecs_xor2_1 was found clean by Magic's DRC, with the same limit on the nfets. The cell is 12 sites wide.
+The half adder has fourteen devices. A NAND2 gives gn = !(A & B), an inverter of gn drives COUT, an OAI21 gives pn = !((A | B) & gn), and an inverter of pn drives SUM. Both outputs thus come from a static CMOS stage. Every inner node is wired on li1, so the only metal1 is the rails. The nfets are 0.42 um and the pfets 0.64 um, taken from the cell table. tests/layout.test holds the cell to Magic's DRC over the same width grid as trecs_xor2_1, and the same limit applies to the nfets. The cell is 12 sites wide.
 
 trecs_maj3i_1
 ~~~~~~~~~~~~~
@@ -179,11 +186,6 @@ Transients take ngspice's adaptive step with sign-off's tolerances (klu, gear, r
 
 The characteriser writes its Liberty files to build/lib, and `make views` copies them to lib/. Sign-off judges the committed files, and its rebuilt check requires them to agree with the built ones.
 
-Benches to come
----------------
-
-The block benches are not written yet. They follow two rules beyond the plan's incrementing operation. Every block input is driven through trecs_inv_1 on the measured supply, since an ideal source would supply the charge that the tg rival draws through its first transmission gate. The operands also change over a full count, with delay taken from the operands as well as from the carry in, since toggling the carry in alone leaves the half adders and the operand, select and propagate inverters quiet. The study names a winner only where the rivals differ by more than the spread over several placements of each block.
-
 Views
 -----
 
@@ -210,3 +212,32 @@ Views
      - signoff extract
 
 The committed views are regenerated by `make views` and must equal the built ones, which sign-off's rebuilt check compares.
+
+tcl/write_lef.tcl joins the header of Magic's cell LEF and each cell's MACRO into one file, leaving out NOWIREEXTENSIONATPIN, which OpenROAD reports as obsolete. Before the file is put in place, OpenROAD reads it after the platform's technology LEF, and the merge reads each master back from OpenROAD's database. It refuses the merge, and leaves the old file, when a MACRO is missing, given twice or not a cell of the table, when its pins are not the table's pins with VPWR, VGND, VPB and VNB, when its size is not the table's sites by the row height, when its site is not unithd or its class not CORE, and when OpenROAD warns or fails while reading it. OpenROAD joins the shapes of a PIN given twice in one MACRO without a warning, so that case goes through (tests/misses).
+
+Verilog models
+--------------
+
+Each module of verilog/trecs.v assigns its outputs from the cell's function in the cell table and carries a specify block with one path delay for each input on which an output depends.
+
+.. code-block:: verilog
+
+   specify
+       (A => Y) = (0.1385944, 0.08125678);
+   endspecify
+
+The first figure is the rise delay of the output and the second its fall delay, in ns under the file's 1ns/1ps timescale. tcl/write_verilog.tcl takes them from OpenSTA, which reads the tt Liberty, links a design of one instance of each cell, sets the input slew and output load of the point below, and reports the delay of every timing arc with report_dcalc. The point is the fourth of seven values on each axis of the tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Index value
+   * - input slew
+     - 0.1224745 ns
+   * - output load
+     - 0.0088218 pF
+
+Where the Liberty has several arcs from one input to one output, the path takes the greatest rise and the greatest fall among them. Each delay is written to seven significant digits, as the Liberty holds it. The writer stops, and leaves the old file, when OpenSTA fails or warns while it reads the Liberty, when a delay is not a positive finite number, when an arc is not combinational or comes from a pin outside the function's support, when an input of the support has no arc, and when the Liberty's units are not ns and pF.
+
+Icarus Verilog applies the delays only with -gspecify. Timing comes from the Liberty through STA, and the delays serve gate-level simulation.

@@ -8,7 +8,7 @@ if {$argc < 3} {
 lassign $argv top final
 
 try {
-    set result [trecs::structural::compare $top $final [lrange $argv 2 end]]
+    set result [trecs::blocks::compare $top $final [lrange $argv 2 end] [file join $trecs::root build compare $top]]
 } on error message {
     puts stderr "compare_instances: $message"
     exit 1

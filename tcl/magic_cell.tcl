@@ -1,8 +1,6 @@
 set root [pwd]
 lappend auto_path [file join $root tcl]
 
-# A build of the sizing sweep names the cell TRECS_NAME, draws it with the
-# widths TRECS_WIDTHS and writes its views to TRECS_OUTPUT.
 proc build_cell {root cell name widths output} {
     package require trecs
 
@@ -16,14 +14,8 @@ proc build_cell {root cell name widths output} {
     trecs::cell_get $cell sites
     trecs::set_widths $cell $widths
 
-    # ports numbered in the schematic's order
-    set schematic [open [file join $root cells $cell $cell.spice]]
-    set text [read $schematic]
-    close $schematic
-    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
-        error "cells/$cell/$cell.spice has no .subckt line for $cell"
-    }
-    set trecs::paint::port_order [string trim $ports]
+    # port order from the schematic
+    set trecs::paint::port_order [trecs::netlist::ports [file join $root cells $cell $cell.spice] $cell]
 
     if {$output eq {}} {
         set views [list [file join $root build gds $name.gds] [file join $root build lef cells $name.lef]]
@@ -50,8 +42,8 @@ proc build_cell {root cell name widths output} {
         puts "drc: $rule at [lrange $places 0 3]"
     }
 
-    # Magic adds an extension only to a name without a dot, so a dotted
-    # checkout path would lose it. Each file is named whole and must be rewritten.
+    # Magic adds an extension only to a name without a dot, so each view is
+    # named whole, and deleted first so that the check below sees a new file.
     file delete -force {*}$views
     magic::save $name
     magic::gds write [lindex $views 0]

@@ -139,6 +139,14 @@ set notes {}
 set seen {}
 foreach path $paths {
     lassign [run_file $path] results problem
+
+    # A file that exits 1 on its count of failed tests, when each of those is
+    # a listed miss, has exited for its misses alone.
+    set failing [lmap result $results {expr {[lindex $result 1] eq "failed" ? [lindex $result 0] : [continue]}}]
+    set unlisted [lmap name $failing {expr {[dict exists $misses $name] ? [continue] : $name}}]
+    if {$problem eq "exited with status 1" && [llength $failing] && [llength $unlisted] == 0} {
+        set problem ""
+    }
     if {$problem ne ""} {
         lappend failures "$path stopped: $problem"
     } elseif {[llength $results] == 0} {

@@ -233,7 +233,7 @@ rise 1000.0 ps misses OpenSTA's rise 500.0 ps by +100.0%, more than 15%}
 
     test delay_estimate-sta-3 {a garbled Liberty stops OpenSTA and fails} -body {
         trecs::timing::run chain_mirror $corner [file join $runs garbled] [list [file join $cases garbled.lib]]
-    } -returnCodes error -match glob -result "OpenSTA stopped with status 1 on *:\nError: * [file join $cases garbled.lib] line *, syntax error"
+    } -returnCodes error -match glob -result "sta stopped with status 1 (log *):\n*Error: * [file join $cases garbled.lib] line *, syntax error"
 
     test delay_estimate-sta-4 {the maj3_1 chain without the kit's Liberty fails} -body {
         trecs::timing::run chain_maj3 $corner [file join $runs without_kit] [list [file join $root lib trecs__tt_025C_1v80.lib]]

@@ -43,32 +43,32 @@ proc tree_problems {} {
     return $problems
 }
 
-# A copy of what the cell rule reads, with the inverter's widths changed in
-# its table. Returns Magic's drc count line, or the error that stopped the build.
-proc build_inverter {nfet pfet} {
+# A copy of what the cell rule reads, with the cell's widths changed in its
+# table. Returns Magic's drc count line, or the error that stopped the build.
+proc build_cell {cell_name nfet pfet} {
     global scratch
-    set copy [scratch_copy [file join $scratch $nfet-$pfet]]
+    set copy [scratch_copy [file join $scratch $cell_name-$nfet-$pfet]]
     set lines {}
     set cell {}
     set count 0
     foreach line [split [trecs::read_file $copy/cells/library.tcl] \n] {
         regexp {^trecs::cell\s+(\S+)} $line -> cell
-        if {$cell eq "trecs_inv_1" && [regexp {^(\s*widths\s+)} $line -> indent]} {
+        if {$cell eq $cell_name && [regexp {^(\s*widths\s+)} $line -> indent]} {
             set line "$indent{nfet $nfet pfet $pfet}"
             incr count
         }
         lappend lines $line
     }
     if {$count != 1} {
-        error "the cell table has $count widths lines for trecs_inv_1"
+        error "the cell table has $count widths lines for $cell_name"
     }
     trecs::write_file $copy/cells/library.tcl [join $lines \n]
-    lassign [scratch_make $copy build/gds/trecs_inv_1.gds] status lines
+    lassign [scratch_make $copy build/gds/$cell_name.gds] status lines
     if {$status != 0} {
         return [lindex $lines 0]
     }
-    set log [trecs::read_file $copy/build/logs/trecs_inv_1.magic.log]
-    if {![regexp -line {^drc: trecs_inv_1 has (\d+) errors} $log -> errors]} {
+    set log [trecs::read_file $copy/build/logs/$cell_name.magic.log]
+    if {![regexp -line "^drc: $cell_name has (\\d+) errors" $log -> errors]} {
         error "Magic's log in $copy has no drc line"
     }
     return "$errors errors"
@@ -105,25 +105,37 @@ test layout-1.6 {a missing layout script fails} -body {
     width_problems trecs_inv_1 $cases/absent.tcl
 } -result {{tests/cases/layout/absent.tcl does not exist}}
 
-# the inverter over its widths, one Magic build each
+# cells over their widths, one Magic build each
 
 test layout-2.1 {the inverter is DRC clean at every corner of its widths} -body {
     set counts {}
     foreach nfet {0.42 0.52 0.65} {
         foreach pfet {0.42 0.64 0.84 1.0} {
-            lappend counts "$nfet/$pfet [build_inverter $nfet $pfet]"
+            lappend counts "$nfet/$pfet [build_cell trecs_inv_1 $nfet $pfet]"
         }
     }
     lsearch -all -inline -not -glob $counts {* 0 errors}
 } -result {}
 
 test layout-2.2 {an nfet just over 0.65 um is refused} -body {
-    build_inverter 0.655 1.0
+    build_cell trecs_inv_1 0.655 1.0
 } -result {magic_cell: trecs_inv_1: trecs_inv_1 is drawn for an nfet of at most 0.65 um and a pfet of at most 1.0 um, not 0.655 um and 1.0 um}
 
 test layout-2.3 {a pfet just over 1.0 um is refused} -body {
-    build_inverter 0.65 1.005
+    build_cell trecs_inv_1 0.65 1.005
 } -result {magic_cell: trecs_inv_1: trecs_inv_1 is drawn for an nfet of at most 0.65 um and a pfet of at most 1.0 um, not 0.65 um and 1.005 um}
+
+foreach {number cell_name} {4 trecs_xor2_1 5 trecs_ha_1} {
+    test layout-2.$number "$cell_name is DRC clean at every corner of its widths" -body {
+        set counts {}
+        foreach nfet {0.42 0.64} {
+            foreach pfet {0.42 0.64 0.84 1.0} {
+                lappend counts "$nfet/$pfet [build_cell $cell_name $nfet $pfet]"
+            }
+        }
+        lsearch -all -inline -not -glob $counts {* 0 errors}
+    } -result {}
+}
 
 file delete -force $scratch
 set failed $tcltest::numTests(Failed)

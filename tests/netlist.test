@@ -33,23 +33,35 @@ namespace eval ::trecs::test::netlist {
 
     test netlist-read-5 {a device with three nodes fails} -body {
         trecs::netlist::read [case three_nodes] trecs_probe_1
-    } -returnCodes error -match glob -result {*three_nodes.spice: X1 has 3 nodes, not drain, gate, source and body}
+    } -returnCodes error -match glob -result {*three_nodes.spice:8: cell trecs_probe_1: 'X1 Y A VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15' has 3 nodes, not drain, gate, source and body}
 
     test netlist-read-6 {a device without a width fails} -body {
         trecs::netlist::read [case no_width] trecs_probe_1
-    } -returnCodes error -match glob -result {*no_width.spice: X1 has no w}
+    } -returnCodes error -match glob -result {*no_width.spice:8: cell trecs_probe_1: 'X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt l=0.15' has no w}
 
     test netlist-read-7 {an element that is no device, capacitor or resistor fails} -body {
         trecs::netlist::read [case inductor] trecs_probe_1
-    } -returnCodes error -match glob -result {*inductor.spice: 'Lw0 A Y 1n' is no kit device, capacitor or resistor}
+    } -returnCodes error -match glob -result {*inductor.spice:9: cell trecs_probe_1: 'Lw0 A Y 1n' is no kit device, nor a capacitor or resistor with two nodes and a value}
 
     test netlist-read-8 {a parameter without a value fails} -body {
         trecs::netlist::read [case empty_value] trecs_probe_1
-    } -returnCodes error -match glob -result {*empty_value.spice: X1 gives w no value}
+    } -returnCodes error -match glob -result {*empty_value.spice:8: cell trecs_probe_1: 'X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w= l=0.15' gives w= before its model or with no value}
 
     test netlist-read-9 {a subcircuit without a kit device fails} -body {
         trecs::netlist::read [case no_device] trecs_probe_1
     } -returnCodes error -match glob -result {*no_device.spice: .subckt trecs_probe_1 holds no kit device}
+
+    test netlist-read-10 {comments after \$ and ; are dropped as ngspice drops them} -body {
+        dict get [lindex [dict get [trecs::netlist::read [case comments] trecs_probe_1] devices] 1] parameters
+    } -result {w 0.84 l 0.15}
+
+    test netlist-read-11 {a continuation line before any statement fails with its line} -body {
+        trecs::netlist::read [case opening_continuation] trecs_probe_1
+    } -returnCodes error -match glob -result {*opening_continuation.spice:2: '+ w=0.42' continues no statement}
+
+    test netlist-read-12 {a word after the model fails with the line and its text} -body {
+        trecs::netlist::read [case stray_word] trecs_probe_1
+    } -returnCodes error -match glob -result {*stray_word.spice:8: cell trecs_probe_1: 'X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 drawn' has 'drawn' after its model}
 
     # sizes
     test netlist-size-1 {a width in um is read as a number} -body {

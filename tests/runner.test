@@ -73,6 +73,18 @@ test runner-2.6 {a file that exits with status 1 is a failure and the next file 
     runner $cases/exit_failure $cases/exit_failure/misses
 } -result {1 {2 passed, 1 failed} {FAILED tests/cases/runner/exit_failure/a.test stopped: exited with status 1}}
 
+test runner-2.7 {a file that exits 1 for listed misses alone gives exit status 0} -body {
+    runner $cases/miss_exit $cases/miss_exit/misses
+} -result {0 {1 passed, 0 failed} {listed miss runner-miss-exit-1.2 (tests/cases/runner/miss_exit/a.test): the expected result is wrong on purpose} {1 listed misses: runner-miss-exit-1.2}}
+
+test runner-2.8 {a file with listed misses that exits 2 is a failure} -body {
+    runner $cases/miss_exit_other $cases/miss_exit_other/misses
+} -result {1 {1 passed, 1 failed} {listed miss runner-miss-other-1.2 (tests/cases/runner/miss_exit_other/a.test): the expected result is wrong on purpose} {FAILED tests/cases/runner/miss_exit_other/a.test stopped: exited with status 2} {1 listed misses: runner-miss-other-1.2}}
+
+test runner-2.9 {a file that exits 1 for a listed and an unlisted failure is a failure} -body {
+    runner $cases/miss_exit_unlisted $cases/miss_exit_unlisted/misses
+} -result {1 {0 passed, 2 failed} {listed miss runner-miss-unlisted-1.1 (tests/cases/runner/miss_exit_unlisted/a.test): the expected result is wrong on purpose} {FAILED tests/cases/runner/miss_exit_unlisted/a.test stopped: exited with status 1} {FAILED runner-miss-unlisted-1.2 failed (tests/cases/runner/miss_exit_unlisted/a.test)} {1 listed misses: runner-miss-unlisted-1.1}}
+
 # misses file
 
 test runner-3.1 {an empty misses file is allowed} -body {

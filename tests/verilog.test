@@ -173,45 +173,16 @@ proc paths {verilog} {
     lsearch -all -inline -regexp [lmap line [split [contents $verilog] \n] {string trim $line}] {=>}
 }
 
-# Returns each path delay that lies outside the range of its arc's
-# cell_rise and cell_fall tables. Sign-off's liberty check holds every
-# specify delay to that range over all corners with a margin of 5%, so this
-# check of the one Liberty with no margin is the stricter.
-proc outside {verilog liberty} {
-    set library [trecs::liberty::read_file $liberty]
-    set wrong {}
-    set checked 0
-    foreach body [split [string map {endmodule \x00} [contents $verilog]] \x00] {
-        if {![regexp {module\s+(\w+)} $body -> cell]} {
-            continue
-        }
-        foreach {all input output rise fall} [regexp -all -inline {\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);} $body] {
-            set entries {}
-            foreach timing [dict get $library cells $cell pins $output timing] {
-                if {$input in [dict get $timing related_pin]} {
-                    foreach table {cell_rise cell_fall} {
-                        lappend entries {*}[concat {*}[dict get $timing tables $table values]]
-                    }
-                }
-            }
-            if {[llength $entries] == 0} {
-                lappend wrong "$cell ($input => $output) has no table"
-                continue
-            }
-            set low [tcl::mathfunc::min {*}$entries]
-            set high [tcl::mathfunc::max {*}$entries]
-            foreach delay [list $rise $fall] {
-                incr checked
-                if {$delay < $low || $delay > $high} {
-                    lappend wrong "$cell ($input => $output) $delay outside $low to $high"
-                }
-            }
-        }
+# A copy of good.lib with one text replaced, which must occur once.
+proc variant {name from to} {
+    set text [contents tests/cases/liberty/good.lib]
+    set first [string first $from $text]
+    if {$first < 0 || [string first $from $text [expr {$first + 1}]] >= 0} {
+        error "'$from' does not occur once in tests/cases/liberty/good.lib"
     }
-    if {$checked == 0} {
-        error "$verilog holds no path delay"
-    }
-    return $wrong
+    set path $::scratch/$name.lib
+    trecs::write_file $path [string replace $text $first [expr {$first + [string length $from] - 1}] $to]
+    return $path
 }
 
 # A gate-level chain: trecs_inv_1 drives input A of trecs_maj3i_1, whose
@@ -432,22 +403,7 @@ test verilog-5.3 {each specify block follows the assignments and closes before e
     regexp -all {assign Y = ~A;\n\n    specify\n        \(A => Y\) = \(0.1144, 0.1244\);\n    endspecify\n\nendmodule} [contents $path]
 } -result 1
 
-test verilog-5.4 {every delay lies within its arc's tables} -setup {
-    set path [timed]
-} -body {
-    outside $path tests/cases/liberty/good.lib
-} -result {}
-
-test verilog-5.5 {the range check itself finds a delay outside the tables} -setup {
-    set path [timed]
-    set channel [open $scratch/outside.v w]
-    puts -nonewline $channel [string map {{(B => Y) = (0.3144, 0.3244);} {(B => Y) = (0.3144, 0.4278);}} [contents $path]]
-    close $channel
-} -body {
-    outside $scratch/outside.v tests/cases/liberty/good.lib
-} -result {{trecs_maj3i_1 (B => Y) 0.4278 outside 0.3111 to 0.3277}}
-
-test verilog-5.6 {iverilog -g2012 reads the timed library with and without power pins and specify} -setup {
+test verilog-5.4 {iverilog -g2012 reads the timed library with and without power pins and specify} -setup {
     set path [timed]
 } -body {
     run iverilog -g2012 -o $scratch/timed.vvp $path
@@ -456,7 +412,7 @@ test verilog-5.6 {iverilog -g2012 reads the timed library with and without power
     lmap name {timed timed_powered timed_specify} {file exists $scratch/$name.vvp}
 } -result {1 1 1}
 
-test verilog-5.7 {every cell still simulates its function with the delays in force} -setup {
+test verilog-5.5 {every cell still simulates its function with the delays in force} -setup {
     set path [timed]
 } -body {
     list [mismatches $path 0 -gspecify] [mismatches $path 1 -gspecify]
@@ -464,44 +420,58 @@ test verilog-5.7 {every cell still simulates its function with the delays in for
 
 # iverilog rounds each delay to the 1ps precision of the models, so 0.1244
 # ns is 124 ps. The nets start unknown and settle first after the delays.
-test verilog-5.8 {a gate-level chain switches after the path delays of its cells} -setup {
+test verilog-5.6 {a gate-level chain switches after the path delays of its cells} -setup {
     set path [timed]
 } -body {
     chain $path -gspecify
 } -result {{middle 114 1} {out 338 0} {middle 1124 0} {out 1338 1} {middle 3114 1} {out 3338 0}}
 
-test verilog-5.9 {without -gspecify iverilog leaves the delays out, as in a function-only model} -setup {
+test verilog-5.7 {without -gspecify iverilog leaves the delays out, as in a function-only model} -setup {
     set path [timed]
 } -body {
     chain $path {}
 } -result {{middle 0 1} {out 0 0} {middle 1000 0} {out 1000 1} {middle 3000 1} {out 3000 0}}
 
-test verilog-5.10 {write_verilog.tcl with a Liberty writes the same file as the writer} -setup {
-    set path [timed lib/trecs__tt_025C_1v80.lib {}]
+# The committed verilog/trecs.v was written from build/lib, of which lib/
+# holds the committed copy.
+test verilog-5.8 {write_verilog.tcl with the committed tt Liberty writes verilog/trecs.v byte for byte} -setup {
     file delete $scratch/script_timed.v
 } -body {
     run tclsh tcl/write_verilog.tcl $scratch/script_timed.v lib/trecs__tt_025C_1v80.lib
-    expr {[contents $scratch/script_timed.v] eq [contents $path]}
+    set written [string map {{and lib/trecs__tt} {and build/lib/trecs__tt}} [contents $scratch/script_timed.v]]
+    expr {$written eq [contents verilog/trecs.v]}
 } -result 1
 
-test verilog-5.11 {write_verilog.tcl with a missing Liberty fails and writes nothing} -setup {
+# A crude lookup of the entries in the Liberty text, apart from sta. The
+# point is the fourth value of each index.
+test verilog-5.9 {the inverter's path delay is its cell_rise and cell_fall entry of the tt Liberty text at the point} -setup {
+    set path [timed lib/trecs__tt_025C_1v80.lib trecs_inv_1]
+} -body {
+    regexp {cell \("trecs_inv_1"\)(.*?)\n    \}} [contents lib/trecs__tt_025C_1v80.lib] -> cell
+    set entries {}
+    foreach table {cell_rise cell_fall} {
+        set pattern [format {%s \("\w+"\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(([^;]*)\);} $table]
+        regexp $pattern $cell -> slews loads values
+        set row [lsearch -exact [split [string map {{ } {}} $slews] ,] 0.1224745]
+        set column [lsearch -exact [split [string map {{ } {}} $loads] ,] 0.0088218]
+        set rows [regexp -all -inline {"[^"]*"} $values]
+        lappend entries [string trim [lindex [split [string trim [lindex $rows $row] {"}] ,] $column]]
+    }
+    list $row $column [expr {[paths $path] eq [list "(A => Y) = ([join $entries {, }]);"]}]
+} -result {3 3 1}
+
+test verilog-5.10 {write_verilog.tcl with a missing Liberty fails and writes nothing} -setup {
     file delete $scratch/script_missing.v
 } -body {
     list [catch {exec tclsh tcl/write_verilog.tcl $scratch/script_missing.v tests/cases/liberty/absent.lib 2>@1} message] \
         $message [file exists $scratch/script_missing.v]
 } -match glob -result {1 {write_verilog: Liberty file tests/cases/liberty/absent.lib does not exist*} 0}
 
-test verilog-5.12 {write_verilog.tcl with three arguments fails} -body {
+test verilog-5.11 {write_verilog.tcl with three arguments fails} -body {
     list [catch {exec tclsh tcl/write_verilog.tcl a.v b.lib c 2>@1} message] $message
 } -match glob -result {1 {usage: *}}
 
-test verilog-5.13 {the range check fails on a library with no path delay} -setup {
-    set path [library]
-} -body {
-    outside $path tests/cases/liberty/good.lib
-} -returnCodes error -result "$scratch/trecs.v holds no path delay"
-
-# table point and worst arc
+# table point and greatest arc
 
 test verilog-6.1 {the point is found by value where it is row 3 and column 2 of a 3 by 3 table} -setup {
     set path [timed tests/cases/liberty/offset.lib trecs_inv_1]
@@ -509,36 +479,39 @@ test verilog-6.1 {the point is found by value where it is row 3 and column 2 of 
     paths $path
 } -result {{(A => Y) = (0.1132, 0.1232);}}
 
-test verilog-6.4 {each output of the half adder has a path from each input, at row 3 and column 2} -setup {
+test verilog-6.2 {each output of the half adder has a path from each input, at row 3 and column 2} -setup {
     set path [timed tests/cases/liberty/ha.lib trecs_ha_1]
 } -body {
     paths $path
 } -result {{(A => COUT) = (0.1132, 0.1232);} {(B => COUT) = (0.2132, 0.2232);} {(A => SUM) = (0.3132, 0.3232);} {(B => SUM) = (0.4132, 0.4232);}}
 
-# In worst.lib the A arc gives its greater rise in its first timing group
-# and its greater fall in its second, and the B arc the other way round.
-test verilog-6.2 {timing groups split by when give the greatest rise and the greatest fall} -setup {
-    set path [timed tests/cases/liberty/worst.lib trecs_maj3i_1]
-} -body {
-    paths $path
-} -result {{(A => Y) = (0.26, 0.24);} {(B => Y) = (0.36, 0.34);} {(C => Y) = (0.45, 0.44);}}
+# The A arc of greater_first.lib gives its greater rise in its first timing
+# group and its greater fall in its second, and greater_second.lib holds the
+# same groups in the other order.
+foreach {number file} {3 greater_first.lib 4 greater_second.lib} {
+    test verilog-6.$number "timing groups split by when give the greatest rise and the greatest fall: $file" -setup {
+        set path [timed tests/cases/liberty/$file trecs_xor2_1]
+    } -body {
+        paths $path
+    } -result {{(A => X) = (0.26, 0.24);} {(B => X) = (0.31, 0.32);}}
+}
 
-test verilog-6.3 {an input that the function names but cannot change has no path} -setup {
+test verilog-6.5 {an input that the function names but cannot change has no path} -setup {
     trecs::load_library tests/cases/verilog/redundant.tcl
     set path [trecs::verilog::write $scratch/redundant.v tests/cases/verilog/redundant.tcl {} tests/cases/liberty/redundant.lib]
 } -body {
     paths $path
 } -result {{(A => Y) = (0.1122, 0.1222);}}
 
-test verilog-6.4 {an arc from an input that the function cannot change is refused} -setup {
+test verilog-6.6 {an arc from an input that the function cannot change is refused} -setup {
     trecs::load_library tests/cases/verilog/redundant.tcl
     file delete $scratch/refused.v
 } -body {
     list [catch {trecs::verilog::write $scratch/refused.v tests/cases/verilog/redundant.tcl {} tests/cases/liberty/redundant_stray.lib} message] \
         $message [file exists $scratch/refused.v]
-} -result {1 {cell trecs_redundant_1: the arc from B to Y at tests/cases/liberty/redundant_stray.lib:40: the function of Y does not depend on B} 0}
+} -result {1 {cell trecs_redundant_1: the arc from B to Y in tests/cases/liberty/redundant_stray.lib: the function of Y does not depend on B} 0}
 
-test verilog-6.5 {the support of a function is found by evaluation} -body {
+test verilog-6.7 {the support of a function is found by evaluation} -body {
     lmap {text inputs} {
         {A&B^C} {A B C}
         {A^B} {A B}
@@ -548,38 +521,20 @@ test verilog-6.5 {the support of a function is found by evaluation} -body {
     } {trecs::verilog::support [trecs::verilog::parse c Y $text $inputs] $inputs}
 } -result {{A B C} {A B} A {} {A B C}}
 
-# units
-
-foreach {number library message} {
-    1 {path x.lib capacitive_load_unit {1.0 pf}}                  {x.lib states no time_unit}
-    2 {path x.lib time_unit 1ns}                                  {x.lib states no capacitive_load_unit}
-    3 {path x.lib time_unit 1ns capacitive_load_unit {1.0 ff}}    {x.lib has capacitive_load_unit (1.0, ff), and the table point is given in pF}
-    4 {path x.lib time_unit 1ns capacitive_load_unit {1000.0 ff}} {x.lib has capacitive_load_unit (1000.0, ff), and the table point is given in pF}
-    5 {path x.lib time_unit 1ns capacitive_load_unit {10.0 pf}}   {x.lib has capacitive_load_unit (10.0, pf), and the table point is given in pF}
-    6 {path x.lib time_unit 10ns capacitive_load_unit {1.0 pf}}   {x.lib has time_unit 10ns, and the path delays are written in ns}
-} {
-    test verilog-6.[expr {$number + 5}] "units refused: $message" -body [list trecs::verilog::check_units $library] \
-        -returnCodes error -result $message
-}
-
-test verilog-6.12 {the units of the project's Liberty pass} -body {
-    trecs::verilog::check_units {path x.lib time_unit 1ns capacitive_load_unit {1.0 pf}}
-} -result {}
-
 # refused Liberty
 
 foreach {number file cells message} {
-    1  inv.lib            {}             {cell trecs_xor2_1 is not in tests/cases/liberty/inv.lib}
-    2  missing_arc.lib    trecs_maj3i_1  {cell trecs_maj3i_1: tests/cases/liberty/missing_arc.lib has no arc from C to Y}
-    3  stray_arc.lib      trecs_inv_1    {cell trecs_inv_1: the arc from B to Y at tests/cases/liberty/stray_arc.lib:36: B is not an input of the cell}
-    4  sequential_arc.lib trecs_inv_1    {cell trecs_inv_1: the arc from A to Y at tests/cases/liberty/sequential_arc.lib:19 is rising_edge, and only combinational arcs are written}
-    5  no_point.lib       trecs_inv_1    {cell trecs_inv_1: the arc from A to Y at tests/cases/liberty/no_point.lib:19, cell_rise, has no index_2 value at 0.0088218 (index_2: 0.0033887, 0.0229662)}
-    6  zero_delay.lib     trecs_inv_1    {cell trecs_inv_1: the arc from A to Y at tests/cases/liberty/zero_delay.lib:19 has a cell_rise of 0.0 ns at the table point, and a path delay must be positive}
-    7  no_cell_fall.lib   trecs_inv_1    {cell trecs_inv_1: the arc from A to Y at tests/cases/liberty/no_cell_fall.lib:19 has no cell_fall}
-    8  no_output.lib      trecs_inv_1    {cell trecs_inv_1: tests/cases/liberty/no_output.lib has no pin Y}
-    9  unit_ps.lib        trecs_inv_1    {tests/cases/liberty/unit_ps.lib has time_unit 1ps, and the path delays are written in ns}
-    10 short_values.lib   trecs_inv_1    {tests/cases/liberty/short_values.lib:32: cell_rise of trecs_inv_1/Y from A holds 3 values, not 2 x 2 = 4}
-    11 absent.lib         trecs_inv_1    {Liberty file tests/cases/liberty/absent.lib does not exist}
+    1  inv.lib             {}             {cell trecs_xor2_1 is not in tests/cases/liberty/inv.lib}
+    2  missing_arc.lib     trecs_maj3i_1  {cell trecs_maj3i_1: tests/cases/liberty/missing_arc.lib has no arc from C to Y with a rising output}
+    3  rise_only.lib       trecs_inv_1    {cell trecs_inv_1: tests/cases/liberty/rise_only.lib has no arc from A to Y with a falling output}
+    4  stray_arc.lib       trecs_inv_1    {cell trecs_inv_1: the arc from B to Y in tests/cases/liberty/stray_arc.lib: B is not an input of the cell}
+    5  sequential_arc.lib  trecs_inv_1    {cell trecs_inv_1: the arc from A to Y in tests/cases/liberty/sequential_arc.lib is Reg Clk to Q, and only combinational arcs are written}
+    6  zero_delay.lib      trecs_inv_1    {cell trecs_inv_1: the arc from A to Y in tests/cases/liberty/zero_delay.lib has a delay of 0.000000000000 ns at the table point, and a path delay must be positive}
+    7  no_cell_fall.lib    trecs_inv_1    {tests/cases/liberty/no_cell_fall.lib is refused, sta says: Warning 1211: */tests/cases/liberty/no_cell_fall.lib line 20, missing cell_fall.}
+    8  no_output.lib       trecs_inv_1    {tests/cases/liberty/no_output.lib is refused, sta stopped with status 1 *instance trecs_inv_1 port Y not found.*}
+    9  unit_ps.lib         trecs_inv_1    {tests/cases/liberty/unit_ps.lib has a time unit of 1e-12 s and a load unit of 1e-12 F, not ns and pF}
+    10 unbalanced_open.lib trecs_inv_1    {tests/cases/liberty/unbalanced_open.lib is refused, sta stopped with status 1 *unbalanced_open.lib line 38, syntax error}
+    11 absent.lib          trecs_inv_1    {Liberty file tests/cases/liberty/absent.lib does not exist}
 } {
     test verilog-7.$number "$file is refused and no library is written" -setup {
         trecs::load_library
@@ -587,7 +542,63 @@ foreach {number file cells message} {
     } -body [list apply {{scratch file cells} {
         list [catch {trecs::verilog::write $scratch/refused.v cells/library.tcl $cells tests/cases/liberty/$file} message] \
             $message [file exists $scratch/refused.v]
-    }} $scratch $file $cells] -result [list 1 $message 0]
+    }} $scratch $file $cells] -match glob -result [list 1 $message 0]
+}
+
+# sta 3.1.0 reads 1e999 as a broken row with only a warning, and reads inf
+# and nan without one. 0.1144000 is the cell_rise of trecs_inv_1 at the point.
+foreach {number name from to message} {
+    12 overflow   0.1144000 1e999 {*overflow.lib is refused, sta says: Warning 1310: *overflow.lib line 130, 1e999 is not a float.}
+    13 infinite   0.1144000 inf   {cell trecs_inv_1: the arc from A to Y in *infinite.lib: sta prints '0.122474491596 | 0.114299997687     INF', which is not read}
+    14 nan        0.1144000 nan   {cell trecs_inv_1: the arc from A to Y in *nan.lib: sta prints '0.122474491596 | 0.114299997687     nan', which is not read}
+    15 femtofarad {(1.0000000000, "pf")} {(1.0000000000, "ff")} {*femtofarad.lib has a time unit of 1e-09 s and a load unit of 1e-15 F, not ns and pF}
+} {
+    test verilog-7.$number "a copy of good.lib with $to for $from is refused" -setup {
+        trecs::load_library
+        file delete $scratch/refused.v
+        set liberty [variant $name $from $to]
+    } -body {
+        list [catch {trecs::verilog::write $scratch/refused.v cells/library.tcl {trecs_inv_1 trecs_maj3i_1} $liberty} message] \
+            $message [file exists $scratch/refused.v]
+    } -match glob -result [list 1 $message 0]
+}
+
+# sta log
+
+# The lines that report_dcalc prints for one arc set of the inverter, cut
+# down to those the reader takes.
+set log {units 9.999999717180685e-10 9.999999960041972e-13
+arcs trecs_inv_1 Y
+Library: x
+Cell: trecs_inv_1
+Arc sense: negative_unate
+Arc type: combinational
+A ^ -> Y v
+Delay = 0.081256777048
+
+A v -> Y ^
+Delay = 0.138594403863
+end}
+
+test verilog-8.1 {the cut-down log gives one delay for each arc, by the edge of the output} -body {
+    trecs::verilog::read_arcs $log x.lib
+} -result {{trecs_inv_1 Y A v 0.081256777048} {trecs_inv_1 Y A ^ 0.138594403863}}
+
+foreach {number from to message} {
+    2 {Delay = 0.138594403863} {Delay = nan}          {cell trecs_inv_1: the arc from A to Y in x.lib: sta prints 'Delay = nan'}
+    3 {Delay = 0.138594403863} {Delay = INF}          {cell trecs_inv_1: the arc from A to Y in x.lib: sta prints 'Delay = INF'}
+    4 {Delay = 0.138594403863} {Delay = -0.000000001} {cell trecs_inv_1: the arc from A to Y in x.lib has a delay of -0.000000001 ns at the table point, and a path delay must be positive}
+    5 {Delay = 0.081256777048} {}                     {cell trecs_inv_1: the arc from A to Y in x.lib: sta prints 'A v -> Y ^' out of turn}
+    6 {Delay = 0.081256777048} {Delay = 0.0812 ns}    {cell trecs_inv_1: the arc from A to Y in x.lib: sta prints 'Delay = 0.0812 ns'}
+    7 {Arc sense} {Arc  sense}                        {cell trecs_inv_1 in x.lib: sta prints 'Arc  sense: negative_unate', which is not read}
+    8 {A v -> Y ^} {A v -> X ^}                       {cell trecs_inv_1 in x.lib: sta prints 'A v -> X ^' out of turn}
+    9 {Arc type: combinational} {Arc type: Reg Clk to Q} {cell trecs_inv_1: the arc from A to Y in x.lib is Reg Clk to Q, and only combinational arcs are written}
+    10 {units 9.999999717180685e-10} {units 9.999999717180685e-11} {x.lib has a time unit of 1e-10 s and a load unit of 1e-12 F, not ns and pF}
+    11 "\nend" {}                                     {the sta log of x.lib ends early}
+    12 {Library: x} "Warning 1: x.lib line 3, note\nLibrary: x" {x.lib is refused, sta says: Warning 1: x.lib line 3, note}
+} {
+    test verilog-8.$number "a log with '$to' for '$from' is refused" \
+        -body [list trecs::verilog::read_arcs [string map [list $from $to] $log] x.lib] -returnCodes error -result $message
 }
 
 file delete -force $scratch

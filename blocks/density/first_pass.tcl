@@ -28,8 +28,7 @@ write_verilog $output/placed.v
 detailed_route -output_drc $output/first_pass.rpt -output_maze $output/first_pass_maze.log \
     -or_seed $::env(OR_SEED) -droute_end_iter 0 -verbose 1
 
-# Access points of every signal pin, turned back into the master's coordinates, as the
-# router chose them for this pass.
+# access points in master coordinates
 set channel [open $output/access.txt w]
 foreach instance [$block getInsts] {
     set master [$instance getMaster]

@@ -71,7 +71,7 @@ rect poly 4.835 $bar_bottom [expr {$gs + 0.075}] $bar_top
 rect li 0.085 0.255 0.345 2.455
 rect li 5.045 0.255 5.355 2.455
 
-# gn, from both strips to the C and G gates
+# gn to gates C and G
 rect li 1.125 0.585 1.295 [lindex $nlane 1]
 rect li 0.605 [lindex $nlane 0] 1.295 [lindex $nlane 1]
 rect li 0.605 [lindex $nlane 0] 0.775 [lindex $plane2 1]
@@ -81,27 +81,27 @@ rect li 3.325 [lindex $plane 0] 3.495 [lindex $plane2 1]
 rect li 3.325 [lindex $plane 0] 4.12 [lindex $plane 1]
 rect li 3.95 $row_top 4.12 [lindex $plane 0]
 
-# pn, from both strips to the S gate
+# pn to gate S
 rect li 3.665 [lindex $plane2 0] 3.835 2.125
 rect li 3.665 [lindex $plane2 0] 4.785 [lindex $plane2 1]
 rect li 4.095 0.585 4.265 [lindex $nlane 1]
 rect li 4.095 [lindex $nlane 0] 4.785 [lindex $nlane 1]
 rect li 4.615 [lindex $nlane 0] 4.785 [lindex $plane2 1]
 
-# np, under the B gate
+# np under gate B
 rect li 2.805 0.585 2.975 [lindex $nlane 1]
 rect li 3.665 0.585 3.835 [lindex $nlane 1]
 rect li 2.805 [lindex $nlane 0] 3.835 [lindex $nlane 1]
 
-# B, round the A contact through the lane over the nfets, then along the row and up to the
-# 1.19 um track for its pin
+# B goes round the A contact through the lane over the nfets, then along the row to its
+# pin on the 1.19 um track.
 rect li 1.26 $row 1.635 $row_top
 rect li 1.465 [lindex $nlane 0] 1.635 $row_top
 rect li 1.465 [lindex $nlane 0] 2.635 [lindex $nlane 1]
 rect li 2.465 [lindex $nlane 0] 2.635 $row_top
 rect li 2.465 $row 3.7 1.275
 
-# A, up to the first lane under the pfets
+# A to the first pfet lane
 rect li 2.045 $row_top 2.215 [lindex $plane 0]
 rect li 0.945 [lindex $plane 0] 3.155 [lindex $plane 1]
 

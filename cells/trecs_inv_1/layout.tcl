@@ -10,7 +10,7 @@ if {$wn > 0.65 || $wp > 1.0} {
     error "trecs_inv_1 is drawn for an nfet of at most 0.65 um and a pfet of at most 1.0 um, not $wn um and $wp um"
 }
 
-# nfet and pfet under one gate
+# devices under one gate
 rect ndiff 0.21 0.235 0.93 $ntop
 rect pdiff 0.21 $pbottom 0.93 2.485
 gates 0.57 $ntop $pbottom

@@ -6,7 +6,7 @@ namespace eval trecs::bins {
     }
     variable deck_name bins.spice
 
-    # pins tied to a supply, and the level of every input
+    # supply pins and input level
     variable supplies {VPWR vdd VPB vdd VGND 0 VNB 0}
     variable input_node 0
 
@@ -16,7 +16,7 @@ namespace eval trecs::bins {
 
     variable columns {cell device type model_set corner w_um l_um card lmin_m lmax_m wmin_m wmax_m weff_m leff_m vth_v}
 
-    # table kinds that a dump may hold, and which of them are transistors
+    # dump table kinds and roles
     variable kinds {BSIM4v5 mosfet Capacitor other Vsource source}
 
     variable nan {^<<NAN, error = [0-9]+>>$}
@@ -173,8 +173,8 @@ proc trecs::bins::value {token role where} {
     error "$where: '$token' is not a number"
 }
 
-# The tables of the dump, each transistor column under its instance path
-# (x1.x0), which is the part of its card's name before ':'.
+# Transistor columns are keyed by instance path (x1.x0), the part of the
+# card's name before ':'.
 proc trecs::bins::parse_dump {text} {
     variable preamble
     variable trailer
@@ -193,7 +193,7 @@ proc trecs::bins::parse_dump {text} {
             continue
         }
 
-        # a table ends at the next header, the trailer or the end
+        # table ends
         set header [regexp {^ (\S+) models \(.*\)$} $line -> kind]
         if {!$header} {
             set header [regexp {^ (\S+): \S.*$} $line -> kind]
@@ -374,8 +374,7 @@ proc trecs::bins::store {table modelsVariable devicesVariable} {
     }
 }
 
-# The record of every placed device: what the deck drew and what ngspice
-# printed for it, as printed.
+# ngspice's values are kept as printed.
 proc trecs::bins::read_dump {text placement} {
     variable card_rows
     variable device_rows
@@ -429,7 +428,7 @@ proc trecs::bins::read_dump {text placement} {
         }
         dict set record card $card
 
-        # the geometry must land where it was drawn
+        # geometry as drawn
         foreach key {w l} {
             set drawn [dict get $entry ${key}_um]
             set landed [dict get $record $key]
@@ -449,7 +448,6 @@ proc trecs::bins::read_dump {text placement} {
 
 # weff and leff estimate
 
-# W and L less twice the card's wint and lint, from the same dump, all in m.
 proc trecs::bins::check_effective {record} {
     variable tolerance
     set label [expr {[dict exists $record device] ? "[dict get $record cell] [dict get $record device]" : "the device"}]
@@ -510,8 +508,6 @@ proc trecs::bins::row {run record} {
     return $row
 }
 
-# Written to a temporary file and renamed, so that a failed run leaves the
-# report as it was.
 proc trecs::bins::write_report {path heading rows} {
     variable columns
     set lines [list "# $heading" [join $columns ,]]
@@ -538,8 +534,7 @@ proc trecs::bins::relative {path} {
     return $path
 }
 
-# One deck per run, side by side, each in its own folder. Returns the elapsed
-# time of each run as ngspice printed it.
+# returns run -> elapsed seconds as ngspice printed them
 proc trecs::bins::study {report args} {
     variable deck_name
     set options [dict merge [dict create \
@@ -623,9 +618,8 @@ proc trecs::bins::study {report args} {
 
 # report against the model files
 
-# Every recorded bin must be a bin of the device's cards in the model files,
-# as the ladder reads them, and must hold the drawn size. A second reading of
-# the same edges, from the files instead of from ngspice's dump.
+# A second reading of the bin edges, from the model files through the ladder
+# instead of from ngspice's dump.
 proc trecs::bins::check_report {path sets} {
     variable columns
     if {![file readable $path]} {

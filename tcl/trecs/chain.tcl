@@ -22,12 +22,10 @@ proc trecs::chain::bench_path {bench} {
     return $path
 }
 
-# A bench's statements after its title line.
 proc trecs::chain::statements {text} {
     return [trecs::netlist::statements [join [lrange [split $text \n] 1 end] \n]]
 }
 
-# Cells that a bench deck instantiates, in order of first use.
 proc trecs::chain::cells {path} {
     set cells {}
     foreach statement [statements [trecs::read_file $path]] {
@@ -53,11 +51,8 @@ proc trecs::chain::corner {corner} {
     return [dict get $corners $corner]
 }
 
-# The bench as sign-off runs it, on the extracted netlist of every cell,
-# with any lines given added before its .end. The corner's supply comes
-# after the bench's own default, since ngspice keeps the last .param of a
-# name. The sizing sweep gives a cell's subcircuit in place of its
-# extracted netlist.
+# The corner's supply comes after the bench's own default, since ngspice keeps
+# the last .param of a name.
 proc trecs::chain::deck {bench corner {extra {}} {subckts {}}} {
     set settings [corner $corner]
     set path [bench_path $bench]

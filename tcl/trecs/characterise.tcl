@@ -17,10 +17,8 @@ namespace eval trecs::char {
     # scales its own to the lightest load.
     variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-10"
 
-    # The input edge starts after the operating point, and the run lasts until
-    # the output has settled. The settling allowance is a resistance times the
-    # load, generous for the weakest cell, and every run checks that the
-    # output ended within settle_share of its rail.
+    # The settling allowance is a resistance times the load, generous for the
+    # weakest cell. A run whose output ends beyond settle_share of its rail fails.
     variable start_ns 0.02
     variable least_settle_ns 2.0
     variable settle_kohm {tt 400 ss 800}
@@ -38,7 +36,6 @@ proc trecs::char::corner {name} {
 
 # logic
 
-# Every assignment of the inputs, each as a dict of input and level.
 proc trecs::char::states {inputs} {
     set states {}
     for {set code 0} {$code < (1 << [llength $inputs])} {incr code} {
@@ -53,9 +50,6 @@ proc trecs::char::states {inputs} {
     return $states
 }
 
-# For each side state in which pin moves an output, the outputs it moves,
-# each with its level when pin is high. States in which no output moves are
-# kept apart as quiet.
 proc trecs::char::arcs {cell pin} {
     set trees [trecs::verilog::functions $cell]
     set inputs [trecs::cell_get $cell inputs]
@@ -150,9 +144,8 @@ proc trecs::char::header {cell corner} {
     return $lines
 }
 
-# One transient for each side state, edge, slew and load, in which every
-# output that the state lets the pin move is measured. Measure names carry
-# the run's number and the output, so that one log holds them all.
+# Measure names carry the run's number and the output, so that one log holds
+# every run.
 proc trecs::char::sweep_deck {cell corner pin} {
     variable slews
     variable loads
@@ -239,7 +232,7 @@ proc trecs::char::sweep_deck {cell corner pin} {
     return [list "[join $lines \n]\n" $plan]
 }
 
-# leakage, one operating point per input state
+# leakage
 
 proc trecs::char::leakage_deck {cell corner} {
     set vdd [dict get [corner $corner] vdd]
@@ -285,14 +278,11 @@ proc trecs::char::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Figures of one sweep, in seconds, farads and joules: for each output its
-# timing sense and, for each output edge, delay and slew tables at the
-# slowest side state and the internal energy table averaged over states;
-# the related pin's capacitance for each of its edges, and its own energy
-# for each edge where some side state leaves every output still. A run's
-# internal energy leaves out the charge of every load that rises in it, and
-# is shared evenly among the outputs that move, so that a power tool adding
-# up the arcs of one event counts it once.
+# Figures are in seconds, farads and joules. Delay and slew tables take the
+# slowest side state, and energy tables the mean over states. A run's internal
+# energy leaves out the charge of each load that rises in it and is shared
+# evenly among the outputs that move, so that a power tool adding up the arcs
+# of one event counts it once.
 proc trecs::char::sweep_figures {cell corner pin text plan} {
     variable slews
     variable loads
@@ -434,9 +424,7 @@ proc trecs::char::leakage_figures {cell corner text plan} {
     return $result
 }
 
-# The greatest load of the index at which no transition of the output, from
-# any pin and input slew, is slower than max_transition. The lightest load
-# stands when even that is too slow.
+# The lightest load stands even when its transition exceeds max_transition.
 proc trecs::char::max_capacitance {sweeps output} {
     variable loads
     variable max_transition
@@ -463,9 +451,7 @@ proc trecs::char::max_capacitance {sweeps output} {
     return $chosen
 }
 
-# Every sweep and leakage run of the cells at the corners, at most jobs
-# ngspice processes at once, each in its own folder under build. Returns
-# corner -> cell -> figures, and writes nothing if any run fails.
+# returns corner -> cell -> seconds, sweeps and leakage
 proc trecs::char::characterise {cells corners jobs build} {
     set decks {}
     set tasks {}

@@ -9,8 +9,6 @@ proc trecs::density::text {what path} {
     return [trecs::read_file $path]
 }
 
-# Violations after each pass of the detailed router, first pass first, from its log.
-# A pass must report its count before the next pass starts, and routing must complete.
 proc trecs::density::passes {path} {
     set lines [split [text "router log" $path] \n]
     set counts {}
@@ -69,7 +67,6 @@ proc trecs::density::passes {path} {
     return $counts
 }
 
-# {type layer x1 y1 x2 y2} of each marker in a report of the detailed router
 proc trecs::density::markers {path} {
     set lines [split [text "marker report" $path] \n]
     set markers {}
@@ -105,8 +102,6 @@ proc trecs::density::markers {path} {
     return $markers
 }
 
-# Rows of six words from a table that first_pass.tcl writes, with numbers
-# at the columns given, as {line_number line words}.
 proc trecs::density::rows {path what columns} {
     set lines [split [text "$what table" $path] \n]
     set rows {}
@@ -157,8 +152,7 @@ proc trecs::density::access {path} {
     return $points
 }
 
-# {master pin layer x y instances} of each distinct access point of the masters that
-# match pattern, by master and pin, and the point taken by more instances first
+# by master and pin, the point taken by more instances first
 proc trecs::density::access_table {points pattern} {
     set counts [dict create]
     foreach point $points {
@@ -178,11 +172,10 @@ proc trecs::density::access_table {points pattern} {
 
 # split
 
-# Each marker counts for the master of the cell whose outline holds the centre of its box,
-# or for {} when no outline does. Outlines are closed below and left and open above and
-# right, so that a centre on an edge that two abutting cells share counts once.
-# Coordinates are compared as whole 0.1 nm, twice over, since a centre in floating point
-# can fall a hair to either side of a shared edge.
+# A marker counts for the cell whose outline holds the centre of its box, or for {}.
+# Outlines are closed below and left and open above and right, so that a centre on an
+# edge shared by two abutting cells counts once. Coordinates are compared as whole
+# 0.1 nm, doubled, since a centre in floating point can fall a hair either side of an edge.
 proc trecs::density::split_markers {markers cells} {
     set counts [dict create]
     foreach marker $markers {
@@ -203,7 +196,6 @@ proc trecs::density::split_markers {markers cells} {
     return $counts
 }
 
-# {master instances markers} rows, most markers first, then by name, and {} last
 proc trecs::density::table {markers cells} {
     set instances [dict create]
     foreach cell $cells {

@@ -1,12 +1,12 @@
 namespace eval trecs::estimate {
-    # bands of the comparisons with the chain figures
+    # tolerances against the chain
     variable delay_tolerance 0.02
     variable energy_tolerance 0.25
 
-    # instance values of a kit device that the estimate reads
+    # device values read
     variable device_values {qg qd qs qb vds cgso cgdo cgbo capbd capbs}
 
-    # capacitances between two terminals of a device, by kind
+    # terminal capacitances by kind
     variable links {
         {g s cgso overlap} {g d cgdo overlap} {g b cgbo overlap}
         {d b capbd junction} {s b capbs junction}
@@ -14,7 +14,7 @@ namespace eval trecs::estimate {
 
     variable kinds {load wiring intrinsic overlap junction}
 
-    # levels of the carry in at the two operating points
+    # carry-in operating points
     variable states {low high}
     variable values_file states.txt
 
@@ -24,12 +24,9 @@ namespace eval trecs::estimate {
 
 # bench netlist
 
-# Kit devices and capacitors of a bench's text under the names that ngspice
-# gives them, with each node as ngspice names it. The continuous models wrap
-# each kit device in a subcircuit whose one M card carries the device's own
-# name, so X0 of instance X1 is m.x1.x0.msky130_fd_pr__nfet_01v8.
-# A cell given in netlists, as a netlist path and the subcircuit name in it,
-# is read from there instead of its extracted netlist.
+# Names follow ngspice. The continuous models wrap each kit device in a
+# subcircuit whose one M card carries the device's own name, so X0 of instance
+# X1 is m.x1.x0.msky130_fd_pr__nfet_01v8.
 proc trecs::estimate::topology {text {netlists {}}} {
     set result [dict create devices {} capacitors {}]
     set cells [dict create]
@@ -67,7 +64,6 @@ proc trecs::estimate::topology {text {netlists {}}} {
     return $result
 }
 
-# One cell instance of the bench, from the cell's extracted netlist.
 proc trecs::estimate::instance {name nodes netlist resultName} {
     upvar 1 $resultName result
     set cell [dict get $netlist name]
@@ -104,7 +100,6 @@ proc trecs::estimate::instance {name nodes netlist resultName} {
     }
 }
 
-# Devices and capacitors with an end on a switched node.
 proc trecs::estimate::touching {topology switched} {
     set devices {}
     set capacitors {}
@@ -134,9 +129,6 @@ proc trecs::estimate::touching {topology switched} {
     return [dict create devices $devices capacitors $capacitors]
 }
 
-# The vectors that ngspice prints in each state: every value of each device
-# and capacitor that touches a switched node, and the voltage of every node
-# that they touch.
 proc trecs::estimate::vectors {touching} {
     variable device_values
     set nodes {}
@@ -165,9 +157,8 @@ proc trecs::estimate::supply {corner} {
     return [dict get [trecs::chain::corner $corner] vdd]
 }
 
-# A control block that sets the carry in low and then high and prints each
-# operating point to the values file. It ends with quit, since a batch run
-# would otherwise go on to the bench's own transient.
+# The control block ends with quit, since a batch run would otherwise go on
+# to the bench's own transient.
 proc trecs::estimate::deck {bench corner source names {netlists {}}} {
     variable states
     variable values_file
@@ -192,9 +183,7 @@ proc trecs::estimate::deck {bench corner source names {netlists {}}} {
     return [trecs::chain::deck $bench $corner $lines $subckts]
 }
 
-# Values of each state, as state -> vector -> number. Every line must be a
-# state or a value, and every vector asked for must be printed once in each
-# state as a number.
+# returns state -> vector -> number
 proc trecs::estimate::read_states {text names} {
     variable states
     set result [dict create]
@@ -284,24 +273,23 @@ proc trecs::estimate::intrinsic {values state device} {
     return [dict create g $g d $d s $s b $b]
 }
 
-# Switched capacitance by node and kind, in F: the charge that each switched
-# node takes between the two states, over VDD.
+# Switched capacitance by node and kind, in F, is the charge each switched
+# node takes between the two states over VDD.
 #
-# qg, qd, qs and qb are BSIM4's intrinsic terminal charges, exact in both
-# states, so the channel needs no capacitance model. ngspice prints no
-# overlap or junction charge, so those come from its capacitances. cgso,
-# cgdo and cgbo hold the fringe cf and do not change with bias. capbd and
-# capbs are taken as the mean of the two states, which overstates a junction
-# swung from 0 to 1.8 V by 4 to 14% with the gradings of this chain's cards.
-# cgso and cgdo leave out the bias dependent overlap of cgsl and cgdl, which
-# the pfet_01v8_hvt card sets to an eighth of cgso, a few aF a device.
+# qg, qd, qs and qb are BSIM4's intrinsic charges, exact in both states, so the
+# channel needs no capacitance model. ngspice prints no overlap or junction
+# charge, so those come from its capacitances. cgso, cgdo and cgbo hold the
+# fringe cf and do not change with bias. capbd and capbs are the mean of the
+# two states, which overstates a junction swung from 0 to 1.8 V by 4 to 14%
+# with this chain's card gradings. cgso and cgdo leave out the bias dependent
+# overlap cgsl and cgdl, which the pfet_01v8_hvt card sets to an eighth of
+# cgso, a few aF a device.
 #
 # Each capacitance adds, at each switched end, C times the change of the
-# voltage across it. A capacitance between two carries that move against
-# each other thus counts twice at each end, and one between an inner node
-# and the carry that it follows counts for little. Counting it once at each
-# end would undercount this bench: 2 fF added from c1 to c2 of chain_mirror
-# raised energy_fj at tt 3.4 times as much as 2 fF from c2 to ground.
+# voltage across it, so one between two carries that move against each other
+# counts twice at each end. Counting it once would undercount this bench: 2 fF
+# added from c1 to c2 of chain_mirror raised energy_fj at tt 3.4 times as much
+# as 2 fF from c2 to ground.
 proc trecs::estimate::capacitance {touching switched values vdd} {
     variable kinds
     variable links
@@ -378,8 +366,8 @@ proc trecs::estimate::capacitance {touching switched values vdd} {
     return [dict create nodes $nodes kinds $total sum [tcl::mathop::+ {*}[dict values $total]]]
 }
 
-# Energy per edge and stage, in fJ: every switched node is charged once from
-# the supply over a rising and a falling edge, taking C times VDD squared.
+# fJ per edge and stage. Each switched node is charged once from the supply
+# over a rising and a falling edge, hence the halving.
 proc trecs::estimate::energy {capacitance vdd stages} {
     if {!($capacitance > 0)} {
         error "switched capacitance $capacitance F is not positive"
@@ -389,8 +377,6 @@ proc trecs::estimate::energy {capacitance vdd stages} {
 
 # the whole estimate
 
-# Writes the deck of the two operating points in folder. The source sets the
-# carry in.
 proc trecs::estimate::prepare {bench corner folder source switched {netlists {}}} {
     variable values_file
     set switched [lsort -unique [string tolower $switched]]
@@ -403,8 +389,7 @@ proc trecs::estimate::prepare {bench corner folder source switched {netlists {}}
         vdd [supply $corner]]
 }
 
-# Reads the run of a prepared deck from its log. Stages divide the energy as
-# the bench divides its figure.
+# stages divide the energy as the bench divides its figure
 proc trecs::estimate::conclude {prepared log stages} {
     trecs::spice::check_log $log
     trecs::spice::check_end $log
@@ -436,7 +421,6 @@ proc trecs::estimate::compare_energy {figure estimate tolerance} {
 
 # stage delays
 
-# Edge sense of each node along a path, from the first one's.
 proc trecs::estimate::senses {first count {inverting 1}} {
     if {$first ni {rise fall}} {
         error "edge sense '$first' is neither rise nor fall"
@@ -452,8 +436,6 @@ proc trecs::estimate::senses {first count {inverting 1}} {
     return $result
 }
 
-# One measure from each node to the next, 50% to 50%, counting crossings
-# after delay.
 proc trecs::estimate::stage_measures {name nodes senses mid delay} {
     if {[llength $senses] != [llength $nodes]} {
         error "[llength $nodes] nodes with [llength $senses] edge senses"
@@ -484,9 +466,6 @@ proc trecs::estimate::stage_delays {values names} {
     return $delays
 }
 
-# Compares the stage sums of each edge with the chain's figure for that edge,
-# and the chain's reported delay with the worse of its own two figures and of
-# the two sums.
 proc trecs::estimate::compare_delays {stages chain reported tolerance} {
     set sums [dict create]
     set problems {}

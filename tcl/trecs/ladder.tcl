@@ -31,55 +31,15 @@ proc trecs::ladder::folders {} {
 
 # model files
 
-# Statements of one file with comments dropped and '+' lines joined, keeping
-# only dot statements and M and X lines.
+# dot statements and M and X lines
 proc trecs::ladder::statements {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "no model file at $path"
     }
-    set text [trecs::read_file $path]
-
-    set result {}
-    set current {}
-    set keep 0
-    set started 0
-    foreach line [split $text \n] {
-        set first [string index $line 0]
-        if {$first eq " " || $first eq "\t"} {
-            set line [string trimleft $line]
-            set first [string index $line 0]
-        }
-        if {$first eq "" || $first eq "*"} {
-            continue
-        }
-        if {[string first \$ $line] >= 0 || [string first ";" $line] >= 0} {
-            regsub {(^|\s)\$.*$} $line {} line
-            regsub {;.*$} $line {} line
-        }
-        if {$first eq "+"} {
-            if {!$started} {
-                error "$path opens with a continuation line"
-            }
-            if {$keep} {
-                append current " " [string range $line 1 end]
-            }
-            continue
-        }
-        if {$keep} {
-            lappend result [string trimright $current]
-        }
-        set started 1
-        set keep [expr {$first in {. m M x X}}]
-        set current $line
-    }
-    if {$keep} {
-        lappend result [string trimright $current]
-    }
-    return $result
+    return [lsearch -all -inline -regexp [trecs::netlist::statements [trecs::read_file $path] $path] {^[.mMxX]}]
 }
 
-# The statements between .lib NAME and its .endl, or with no name those
-# outside every section.
+# one .lib section, or with no name all outside them
 proc trecs::ladder::section {path statements name} {
     set result {}
     set inside {}
@@ -211,7 +171,7 @@ proc trecs::ladder::scan {path statements stateName} {
     }
 }
 
-# The model set behind one sky130.lib.spice: its subcircuits, cards and scale.
+# model set of one sky130.lib.spice
 proc trecs::ladder::read_set {name folder} {
     variable library
     variable section
@@ -248,8 +208,7 @@ proc trecs::ladder::defined_once {models key what} {
     }
 }
 
-# The subcircuit or card that an instance line names: the last word before
-# its parameters.
+# subcircuit or card of an instance line
 proc trecs::ladder::instance_target {words} {
     set head {}
     foreach word [lrange $words 1 end] {
@@ -403,8 +362,7 @@ proc trecs::ladder::device_label {cell device} {
     return "$cell [dict get $device name] ($drain $gate $source) [dict get $device model]"
 }
 
-# One line per device and model set off the ladder, for every cell given.
-# A netlist or model that can't be read stops the check with an error.
+# devices off the ladder, one line each
 proc trecs::ladder::check {sets cells folder} {
     variable drawn
     if {[llength $cells] == 0} {

@@ -60,8 +60,8 @@ proc trecs::liberty::when {state} {
     return [join $terms &]
 }
 
-# The library of one corner. Figures come in seconds, farads, joules and
-# watts and are written in the units the header states.
+# Figures come in seconds, farads, joules and watts and are written in the
+# units the header states.
 proc trecs::liberty::text {name corner slews loads figures {note {}}} {
     variable pg_pins
     lassign {1e9 1e12 1e12 1e9} ns pf pj nw

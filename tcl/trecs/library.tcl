@@ -67,11 +67,8 @@ proc trecs::width {name device} {
     return [dict get $widths $device]
 }
 
-# A cell's schematic with its device widths filled in. Each device of
-# cells/CELL/CELL.spice names its width as w={NAME}, an entry of the cell's
-# widths in the table, so that the schematic and the layout script take the
-# same figure. Widths given here replace the table's, and a name given here
-# renames the subcircuit, as the sizing sweep does for each point.
+# Each device of cells/CELL/CELL.spice gives its width as w={NAME} of the cell
+# table, so that the schematic and the layout script take the same figure.
 proc trecs::schematic {cell {widths {}} {name {}}} {
     variable root
     set table [cell_get $cell widths]
@@ -87,9 +84,7 @@ proc trecs::schematic {cell {widths {}} {name {}}} {
     set lines {}
     set used {}
     set subckts 0
-    set number 0
-    foreach line [split [string trimright [read_file $path]] \n] {
-        incr number
+    foreach line [netlist::statements [read_file $path] $path numbers] number $numbers {
         set where "cells/$cell/$cell.spice:$number"
         if {[regexp -nocase "^\\s*\\.(subckt|ends)\\s+$cell\\M" $line -> keyword]} {
             regsub -nocase "$cell\\M" $line $name line
@@ -123,13 +118,11 @@ proc trecs::schematic {cell {widths {}} {name {}}} {
     return "$header\n[join $lines \n]\n"
 }
 
-# Widths that replace some of a cell's, for one build of the sizing sweep.
 proc trecs::set_widths {cell widths} {
     variable cells
     dict set cells $cell widths [merged_widths $cell $widths]
 }
 
-# The cell's widths with those given in their place, each given one checked.
 proc trecs::merged_widths {cell widths} {
     set table [cell_get $cell widths]
     if {[catch {dict size $widths}]} {
@@ -146,7 +139,6 @@ proc trecs::merged_widths {cell widths} {
     return [dict merge $table $widths]
 }
 
-# The sky130A folder of the PDK, for finding what.
 proc trecs::kit_folder {what} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
         error "PDK_ROOT is not set, so $what can't be found"
@@ -180,7 +172,7 @@ proc trecs::write_file {path text} {
     return $path
 }
 
-# A command run to its end, its output in a log. Returns its exit status.
+# A nonzero exit status is returned, not raised.
 proc trecs::run_logged {folder log command} {
     set saved [pwd]
     cd $folder
@@ -197,4 +189,20 @@ proc trecs::run_logged {folder log command} {
         cd $saved
     }
     return $status
+}
+
+proc trecs::run_tool {folder name command} {
+    if {[auto_execok [lindex $command 0]] eq ""} {
+        error "[lindex $command 0] is not on PATH"
+    }
+    set folder [file normalize $folder]
+    file mkdir $folder
+    set log [file join $folder $name.log]
+    set status [run_logged $folder $log $command]
+    set text [read_file $log]
+    if {$status != 0} {
+        set tail [join [lrange [split [string trimright $text] \n] end-9 end] \n]
+        error "[lindex $command 0] stopped with status $status (log $log):\n$tail"
+    }
+    return $text
 }

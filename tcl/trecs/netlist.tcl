@@ -6,48 +6,82 @@ proc trecs::netlist::extracted {cell} {
     return [file join $::trecs::root build extracted $cell.spice]
 }
 
-# continuation lines joined, comments dropped
-proc trecs::netlist::statements {text} {
+# Comments are dropped as ngspice drops them: a line opening with *, and
+# the rest of a line from ; or from a $ that follows a blank.
+proc trecs::netlist::statements {text {where {}} {linesName {}}} {
+    if {$linesName ne {}} {
+        upvar 1 $linesName lines
+    }
     set result {}
+    set lines {}
+    set current {}
+    set number 0
     foreach line [split $text \n] {
-        set line [string trimright $line]
-        if {[string index [string trimleft $line] 0] eq "*" || [string trim $line] eq ""} {
+        incr number
+        set line [string trim $line]
+        if {[string index $line 0] eq "*"} {
             continue
         }
-        if {[string index [string trimleft $line] 0] eq "+"} {
-            if {[llength $result] == 0} {
-                error "the netlist begins with a continuation line"
+        if {[string first \$ $line] >= 0 || [string first ";" $line] >= 0} {
+            regsub {(^|\s)\$.*$} $line {} line
+            regsub {;.*$} $line {} line
+            set line [string trimright $line]
+        }
+        if {$line eq ""} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "$where:$number: '$line' continues no statement"
             }
-            lset result end "[lindex $result end] [string range [string trimleft $line] 1 end]"
+            append current " " [string trimleft [string range $line 1 end]]
             continue
         }
-        lappend result [string trim $line]
+        if {[llength $lines]} {
+            lappend result $current
+        }
+        set current $line
+        lappend lines $number
+    }
+    if {[llength $lines]} {
+        lappend result $current
     }
     return $result
 }
 
-# The subcircuit as a dict: name, ports, devices (each a dict of name, nodes,
-# model and its parameters in their order) and the other lines as they stand.
+proc trecs::netlist::ports {path cell} {
+    if {![file readable $path]} {
+        error "no schematic of $cell at $path"
+    }
+    foreach statement [statements [trecs::read_file $path] $path] {
+        set words [regexp -all -inline {\S+} $statement]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $cell]} {
+            return [lrange $words 2 end]
+        }
+    }
+    error "$path has no .subckt $cell"
+}
+
+# name, ports, devices (name, nodes, model, parameters) and other lines
 proc trecs::netlist::read {path cell} {
     variable kit_prefix
     if {![file readable $path]} {
         error "no netlist of $cell at $path"
     }
-    set text [trecs::read_file $path]
-
     set inside 0
     set found 0
     set result [dict create name $cell ports {} devices {} others {}]
-    foreach statement [statements $text] {
+    foreach statement [statements [trecs::read_file $path] $path lines] line $lines {
+        set where "$path:$line: cell $cell"
         set words [regexp -all -inline {\S+} $statement]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
             if {$inside} {
-                error "$path: .subckt [lindex $words 1] starts inside another subcircuit"
+                error "$where: '$statement' starts inside another subcircuit"
             }
             if {[string equal -nocase [lindex $words 1] $cell]} {
                 if {$found} {
-                    error "$path holds .subckt $cell twice"
+                    error "$where: '$statement' gives the subcircuit twice"
                 }
                 set inside 1
                 set found 1
@@ -60,17 +94,12 @@ proc trecs::netlist::read {path cell} {
         }
         if {$first eq ".ends"} {
             set inside 0
-            continue
-        }
-        if {[string index $first 0] eq "x" && [string first $kit_prefix [string tolower $statement]] >= 0} {
-            dict lappend result devices [device $path $words]
-        } elseif {[string index $first 0] in {c r}} {
-            if {[llength $words] != 4} {
-                error "$path: '$statement' is not an element with two nodes and a value"
-            }
+        } elseif {[string index $first 0] eq "x" && [string first $kit_prefix [string tolower $statement]] >= 0} {
+            dict lappend result devices [device $where $statement $words]
+        } elseif {[string index $first 0] in {c r} && [llength $words] == 4} {
             dict lappend result others $statement
         } else {
-            error "$path: '$statement' is no kit device, capacitor or resistor"
+            error "$where: '$statement' is no kit device, nor a capacitor or resistor with two nodes and a value"
         }
     }
     if {!$found} {
@@ -85,22 +114,19 @@ proc trecs::netlist::read {path cell} {
     return $result
 }
 
-proc trecs::netlist::device {path words} {
+proc trecs::netlist::device {where statement words} {
     variable kit_prefix
     set nodes {}
     set model {}
     set parameters {}
     foreach word [lrange $words 1 end] {
         if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
-            if {$model eq {}} {
-                error "$path: [lindex $words 0] has parameters before its model"
-            }
-            if {$value eq {}} {
-                error "$path: [lindex $words 0] gives $key no value"
+            if {$model eq {} || $value eq {}} {
+                error "$where: '$statement' gives $word before its model or with no value"
             }
             lappend parameters [string tolower $key] $value
         } elseif {$model ne {}} {
-            error "$path: [lindex $words 0] has '$word' after its model"
+            error "$where: '$statement' has '$word' after its model"
         } elseif {[string match -nocase ${kit_prefix}* $word]} {
             set model [string tolower $word]
         } else {
@@ -108,11 +134,11 @@ proc trecs::netlist::device {path words} {
         }
     }
     if {[llength $nodes] != 4} {
-        error "$path: [lindex $words 0] has [llength $nodes] nodes, not drain, gate, source and body"
+        error "$where: '$statement' has [llength $nodes] nodes, not drain, gate, source and body"
     }
     foreach key {w l} {
         if {![dict exists $parameters $key]} {
-            error "$path: [lindex $words 0] has no $key"
+            error "$where: '$statement' has no $key"
         }
     }
     return [dict create name [lindex $words 0] nodes $nodes model $model parameters $parameters]
@@ -127,8 +153,7 @@ proc trecs::netlist::size {device key} {
     return [expr {double($value)}]
 }
 
-# The device card that every deck of the project writes. Geometry stays a
-# plain number, since the models scale it to um.
+# Geometry stays a plain number, since the models scale it to um.
 proc trecs::netlist::device_line {cell device} {
     set words [list [dict get $device name] {*}[dict get $device nodes] [dict get $device model]]
     dict for {key value} [dict get $device parameters] {
@@ -137,7 +162,7 @@ proc trecs::netlist::device_line {cell device} {
     return [join $words]
 }
 
-# The subcircuit as decks include it, under another name if given.
+# subcircuit text for a deck, renamed if asked
 proc trecs::netlist::subckt {cell {path {}} {name {}}} {
     if {$path eq {}} {
         set path [extracted $cell]

@@ -5,8 +5,7 @@ namespace eval trecs::paint {
     variable port_order {}
 }
 
-# An error raised while a layout script runs names the script's line that led to it,
-# found from the deepest frame in a file named layout.tcl.
+# names the deepest layout.tcl line that led to the error
 proc trecs::paint::fail {message} {
     for {set level [info frame]} {$level > 0} {incr level -1} {
         set frame [info frame $level]
@@ -52,8 +51,6 @@ proc trecs::paint::rect {layer x1 y1 x2 y2} {
     magic::paint $layer
 }
 
-# One poly gate at each x, crossing both strips, with the devices drawn where it meets them.
-# The strip edges are one figure for every gate or a list of one per gate.
 proc trecs::paint::gates {xs ntop pbottom} {
     foreach name {ntop pbottom} {
         set edges [set $name]
@@ -84,8 +81,6 @@ proc trecs::paint::mcon {x y} {
     rect metal1 [expr {$x - 0.06}] [expr {$y - 0.03}] [expr {$x + 0.23}] [expr {$y + 0.2}]
 }
 
-# A column of diffusion contacts from y1 to y2, at a pitch of 0.34 um, under one li1 strip,
-# centred in the range or packed to its low or high end.
 proc trecs::paint::diffusion_contacts {type x y1 y2 {align center}} {
     set count [expr {int(floor(($y2 - $y1 - 0.17) / 0.34 + 1e-6)) + 1}]
     if {$count < 1} {

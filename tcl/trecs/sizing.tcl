@@ -150,8 +150,7 @@ proc trecs::sizing::magicrc {} {
     return $path
 }
 
-# layout, DRC and extraction of one point
-# Returns {} once the point is extracted, or the step and reason that drop it.
+# returns {} once the point is extracted, or the step and reason that drop it
 proc trecs::sizing::build {folder point} {
     variable cell
     set root $::trecs::root
@@ -200,7 +199,6 @@ proc trecs::sizing::build {folder point} {
     error "signoff extract did not judge $name (exit $status), see $log"
 }
 
-# the chain bench on the point's schematic and on its extracted netlist
 proc trecs::sizing::simulate {folder point} {
     variable cell
     variable bench
@@ -218,7 +216,7 @@ proc trecs::sizing::simulate {folder point} {
     return $figures
 }
 
-# One point from its widths to its figures, as a worker process runs it.
+# runs in a worker process
 proc trecs::sizing::measure {folder point} {
     check_widths $point
     prepare $folder $point
@@ -308,9 +306,7 @@ proc trecs::sizing::check_energy {rows} {
     }
 }
 
-# Among the points whose delay is at most delay_limit of the reference at
-# every corner, take the least energy at tt, then the least tt delay, then
-# the earlier point.
+# equal energies go to the lower tt delay, then the earlier point
 proc trecs::sizing::select {rows reference} {
     variable delay_limit
     set candidates {}
@@ -389,8 +385,9 @@ proc trecs::sizing::report {base measured dropped points chosen run} {
     lappend lines "|---|---|"
     foreach group $groups {
         set devices {}
-        foreach line [split [trecs::read_file [file join $::trecs::root cells $cell $cell.spice]] \n] {
-            if {[regexp "^\\s*(M\\S+)\\s.*\\mw=\\{$group\\}" $line -> device]} {
+        set path [file join $::trecs::root cells $cell $cell.spice]
+        foreach line [trecs::netlist::statements [trecs::read_file $path] $path] {
+            if {[regexp "^(M\\S+)\\s.*\\mw=\\{$group\\}" $line -> device]} {
                 lappend devices $device
             }
         }
@@ -513,8 +510,6 @@ proc trecs::sizing::report {base measured dropped points chosen run} {
     return [join $lines \n]
 }
 
-# The run as the report names it: the commit, whether the tree held other
-# changes, the date, the job count and the wall time.
 proc trecs::sizing::run_summary {jobs seconds points} {
     set root $::trecs::root
     set commit unknown

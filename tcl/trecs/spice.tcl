@@ -17,7 +17,6 @@ namespace eval trecs::spice {
     }
 }
 
-# A number as ngspice reads it, with any scale suffix applied.
 proc trecs::spice::scaled {text} {
     variable suffixes
     set value [string tolower [string trim $text]]
@@ -86,7 +85,6 @@ proc trecs::spice::write_deck {folder name text} {
     return $path
 }
 
-# one process per deck, in its folder
 proc trecs::spice::start {deck} {
     if {[auto_execok ngspice] eq {}} {
         error "ngspice is not on the PATH"
@@ -116,7 +114,6 @@ proc trecs::spice::start {deck} {
     return [dict create deck $deck log $log channel $channel started [clock milliseconds]]
 }
 
-# all jobs, logs in order
 proc trecs::spice::finish {jobs} {
     variable running
     set running [llength $jobs]
@@ -136,14 +133,11 @@ proc trecs::spice::watch {job} {
     fileevent $channel readable [list [namespace current]::collect $channel]
 }
 
-# Every deck run with at most limit processes at once, logs in order.
 proc trecs::spice::pool {decks limit} {
     return [close_all [schedule $decks $limit [namespace current]::start]]
 }
 
-# Each item started by starter, a command that returns a job with a channel
-# and its start time, with at most limit running at once. Returns the jobs,
-# all ended, in order. The sizing sweep runs its worker processes here too.
+# starter returns a job dict with channel and started, in ms
 proc trecs::spice::schedule {items limit starter} {
     variable running
     if {![string is integer -strict $limit] || $limit < 1} {
@@ -165,7 +159,6 @@ proc trecs::spice::schedule {items limit starter} {
     return $jobs
 }
 
-# An ended job's exit status, output and run time in seconds.
 proc trecs::spice::reap {job} {
     variable output
     variable ended
@@ -302,10 +295,9 @@ proc trecs::spice::measures {text names} {
     return $result
 }
 
-# A run with a control block ends at its quit with "ngspice-NN done", and a
-# batch run without one ends with the resource summary, whose last line gives
-# the library pages. A log without either was cut short, perhaps inside its
-# last value, which would still read as a number.
+# A run with a control block ends with "ngspice-NN done", and one without
+# ends with the resource summary. A log without either was cut short, perhaps
+# inside its last value, which would still read as a number.
 proc trecs::spice::check_end {text} {
     set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
     if {[llength $lines] == 0} {

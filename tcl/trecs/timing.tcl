@@ -8,9 +8,9 @@ namespace eval trecs::timing {
     variable rails {vpwr 1'b1 0 1'b0}
     variable kit sky130_fd_sc_hd
 
-    # Carry sense of each cell with the side inputs of the benches, one high
-    # and one low, so that a majority passes its carry on. OpenSTA takes its
-    # senses from the Liberty, and this table is what its path is held to.
+    # Carry sense with the benches' side inputs one high and one low, so that a
+    # majority passes its carry on. OpenSTA's path, whose senses come from the
+    # Liberty, is held to this table.
     variable inverting {
         trecs_inv_1 1
         trecs_maj3i_1 1
@@ -22,10 +22,7 @@ namespace eval trecs::timing {
 
 # chain
 
-# The chain of a bench holds the driver and the carry cells in the order
-# that the carry passes them, each with its pins in .subckt order, and the
-# load on each carry node in pF. The input is the one node of the first
-# cell that no other cell uses.
+# stages in carry order, loads in pF
 proc trecs::timing::chain {path} {
     variable rails
     set supplies $trecs::verilog::supplies
@@ -264,8 +261,7 @@ proc trecs::timing::script {chain liberties verilog} {
 
 # run
 
-# OpenSTA's delays from the first carry node to the last, in seconds, for
-# the bench's falling and rising carry.
+# returns fall and rise in seconds, first carry node to last
 proc trecs::timing::run {bench corner folder {liberties {}}} {
     set chain [chain [trecs::chain::bench_path $bench]]
     if {$liberties eq {}} {
@@ -284,14 +280,8 @@ proc trecs::timing::run {bench corner folder {liberties {}}} {
     set verilog [trecs::write_file [file join $folder $bench.v] [verilog $chain]]
     set liberties [lmap path $liberties {file normalize $path}]
     set script [trecs::write_file [file join $folder $bench.sta] [script $chain $liberties $verilog]]
-    set log [file join $folder $bench.log]
-
-    set status [trecs::run_logged $folder $log [list sta -no_init -no_splash -threads 1 -exit $script]]
-    set text [string trimright [trecs::read_file $log] \n]
-    if {$status != 0} {
-        error "OpenSTA stopped with status $status on $script:\n$text"
-    }
-    return [read_log $text $chain]
+    set text [trecs::run_tool $folder $bench [list sta -no_init -no_splash -threads 1 -exit $script]]
+    return [read_log [string trimright $text \n] $chain]
 }
 
 # report
@@ -322,8 +312,6 @@ proc trecs::timing::edges {chain edge} {
     return $edges
 }
 
-# A warning or an error anywhere in the log, and any line outside the
-# script's reports, stops the reading.
 proc trecs::timing::read_log {text chain} {
     set sections [dict create]
     set order {}
@@ -408,8 +396,6 @@ proc trecs::timing::read_net {lines net load} {
     }
 }
 
-# The path must pass the bench's cells in order, each with the sense that
-# the inverting table gives, and its times must add up.
 proc trecs::timing::read_path {lines chain edge} {
     variable number
     set marks {rise ^ fall v}
@@ -527,8 +513,7 @@ proc trecs::timing::read_path {lines chain edge} {
 
 # comparison
 
-# delay_ps against the worse of OpenSTA's two edges, and the bench's fall
-# and rise against OpenSTA's each. Returns each miss as a share of
+# delay_ps is held to the worse of OpenSTA's two edges. Misses are shares of
 # OpenSTA's figure.
 proc trecs::timing::compare {figures estimate {limit {}}} {
     variable number

@@ -248,76 +248,173 @@ proc trecs::verilog::support {tree inputs} {
 
 # path delays
 
-proc trecs::verilog::check_units {library} {
-    set path [dict get $library path]
-    if {![dict exists $library time_unit]} {
-        error "$path states no time_unit"
+# The design holds one instance of each cell, named after the cell, with
+# each pin on a port of its own.
+proc trecs::verilog::sta_design {cells} {
+    set ports {}
+    set lines {}
+    foreach cell $cells {
+        lassign [pins $cell] outputs inputs
+        set connections {}
+        foreach pin [concat $outputs $inputs] {
+            lappend ports ${cell}_$pin
+            lappend lines "    [expr {$pin in $outputs ? "output" : "input"}] ${cell}_$pin;"
+            lappend connections ".$pin\(${cell}_$pin\)"
+        }
+        lappend lines "    $cell $cell ([join $connections {, }]);"
     }
-    if {[dict get $library time_unit] ne "1ns"} {
-        error "$path has time_unit [dict get $library time_unit], and the path delays are written in ns"
-    }
-    if {![dict exists $library capacitive_load_unit]} {
-        error "$path states no capacitive_load_unit"
-    }
-    lassign [dict get $library capacitive_load_unit] scale unit
-    if {$scale != 1 || $unit ne "pf"} {
-        error "$path has capacitive_load_unit ($scale, $unit), and the table point is given in pF"
-    }
+    return "module arcs ([join $ports {, }]);\n[join $lines \n]\nendmodule\n"
 }
 
-# Returns one {input output rise fall} for each input of each output's
-# support, in the order of the cell table. Several timing groups of one arc
-# (split by when or by sense) give the greatest rise and the greatest fall.
-proc trecs::verilog::arcs {cell library} {
+# sta holds the slew as 0.122474506 ns and the index as 0.122474492 ns, so
+# each delay is interpolated that far off the point, which moves no delay of
+# the tt Liberty at 7 significant digits.
+proc trecs::verilog::sta_script {liberty cells} {
     variable point
-    set path [dict get $library path]
-    if {![dict exists $library cells $cell]} {
-        error "cell $cell is not in $path"
+    set outputs {}
+    foreach cell $cells {
+        foreach output [trecs::cell_get $cell outputs] {
+            lappend outputs $cell $output
+        }
     }
+    lassign $point slew load
+    return [string map [list @liberty [list $liberty] @cells [list $cells] @outputs [list $outputs] @slew $slew @load $load] {
+read_liberty @liberty
+puts "units [sta::unit_scale time] [sta::unit_scale capacitance]"
+foreach cell @cells {
+    if {[get_lib_cells -quiet */$cell] eq ""} {
+        puts "absent $cell"
+        exit
+    }
+}
+read_verilog arcs.v
+link_design arcs
+set_input_transition @slew [all_inputs]
+set_load @load [all_outputs]
+foreach {cell output} @outputs {
+    puts "arcs $cell $output"
+    report_dcalc -to $cell/$output -digits 12
+}
+puts end
+}]
+}
+
+proc trecs::verilog::sta_arcs {liberty cells folder} {
+    if {![file isfile $liberty]} {
+        error "Liberty file $liberty does not exist"
+    }
+    set folder [file normalize $folder]
+    trecs::write_file $folder/arcs.v [sta_design $cells]
+    trecs::write_file $folder/arcs.tcl [sta_script [file normalize $liberty] $cells]
+    try {
+        set log [trecs::run_tool $folder arcs {sta -no_init -no_splash -exit arcs.tcl}]
+    } on error message {
+        error "$liberty is refused, $message"
+    }
+    return [read_arcs $log $liberty]
+}
+
+# {cell output input edge delay} per arc, from a log of known lines only
+proc trecs::verilog::read_arcs {log liberty} {
+    set number {-?[0-9]+\.[0-9]+}
+    set known [string map [list @n $number] {^(|\.+|Library: \S+|Cell: \S+|Arc sense: \S+|v +-+|P = @n V = @n T = @n|------- \w+ = @n|\| +\w+ = @n|\|( +@n)+|@n \|( +@n)+|(Table value|PVT scale factor|Slew|Driver waveform slew) = @n)$}]
+    set found {}
+    lassign {} units cell output type arc ended
+    foreach line [split $log \n] {
+        set where "cell $cell in $liberty"
+        if {[llength $arc]} {
+            set where "cell $cell: the arc from [lindex $arc 0] to $output in $liberty"
+        } elseif {$cell eq ""} {
+            set where $liberty
+        }
+        switch -regexp -matchvar match -- $line {
+            {(?i)^\s*(warning|error)\M} {
+                error "$liberty is refused, sta says: $line"
+            }
+            {^units (\S+) (\S+)$} {
+                lassign $match - time capacitance
+                set units [list $time $capacitance]
+                if {abs($time / 1e-9 - 1) > 1e-6 || abs($capacitance / 1e-12 - 1) > 1e-6} {
+                    error "$liberty has a time unit of [format %.4g $time] s and a load unit of [format %.4g $capacitance] F, not ns and pF"
+                }
+            }
+            {^absent (\S+)$} {
+                error "cell [lindex $match 1] is not in $liberty"
+            }
+            {^arcs (\S+) (\S+)$} {
+                lassign $match - cell output
+            }
+            {^end$} {
+                set ended 1
+            }
+            {^Arc type: (.*)$} {
+                set type [lindex $match 1]
+            }
+            {^(\w+) ([v^]) -> (\w+) ([v^])$} {
+                lassign $match - input - to edge
+                if {[llength $arc] || $to ne $output} {
+                    error "$where: sta prints '$line' out of turn"
+                }
+                set arc [list $input $edge]
+                if {$type ne "combinational"} {
+                    error "cell $cell: the arc from $input to $output in $liberty is $type, and only combinational arcs are written"
+                }
+            }
+            {^Delay = (.*)$} {
+                set delay [lindex $match 1]
+                if {![regexp "^$number\$" $delay] || [llength $arc] == 0} {
+                    error "$where: sta prints '$line'"
+                }
+                if {$delay <= 0} {
+                    error "$where has a delay of $delay ns at the table point, and a path delay must be positive"
+                }
+                lappend found [list $cell $output {*}$arc $delay]
+                set arc {}
+            }
+            default {
+                if {![regexp $known $line]} {
+                    error "$where: sta prints '$line', which is not read"
+                }
+            }
+        }
+    }
+    if {[llength $units] == 0 || [llength $arc] || $ended eq ""} {
+        error "the sta log of $liberty ends early"
+    }
+    return $found
+}
+
+# Several arcs of one pair, split by when or by sense, give the greatest
+# rise and the greatest fall.
+proc trecs::verilog::arcs {cell found liberty} {
     set trees [functions $cell]
     lassign [pins $cell] outputs inputs
-    set pins [dict get $library cells $cell pins]
     set arcs {}
     foreach output $outputs {
-        if {![dict exists $pins $output]} {
-            error "cell $cell: $path has no pin $output"
-        }
         set support [support [dict get $trees $output] $inputs]
-        set found [dict create]
-        foreach timing [dict get $pins $output timing] {
-            set line [dict get $timing line]
-            foreach input [dict get $timing related_pin] {
-                set where "cell $cell: the arc from $input to $output at $path:$line"
-                if {$input ni $inputs} {
-                    error "$where: $input is not an input of the cell"
-                }
-                if {$input ni $support} {
-                    error "$where: the function of $output does not depend on $input"
-                }
-                if {[dict get $timing timing_type] ne "combinational"} {
-                    error "$where is [dict get $timing timing_type], and only combinational arcs are written"
-                }
-                set delays {}
-                foreach table {cell_rise cell_fall} {
-                    if {![dict exists $timing tables $table]} {
-                        error "$where has no $table"
-                    }
-                    set delay [trecs::liberty::table_at [dict get $timing tables $table] $point "$where, $table,"]
-                    if {$delay <= 0} {
-                        error "$where has a $table of $delay ns at the table point, and a path delay must be positive"
-                    }
-                    lappend delays $delay
-                }
-                dict lappend found $input $delays
+        set own [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $found $cell] $output]
+        foreach input [lsort -unique [lmap arc $own {lindex $arc 2}]] {
+            set where "cell $cell: the arc from $input to $output in $liberty"
+            if {$input ni $inputs} {
+                error "$where: $input is not an input of the cell"
+            }
+            if {$input ni $support} {
+                error "$where: the function of $output does not depend on $input"
             }
         }
         foreach input $support {
-            if {![dict exists $found $input]} {
-                error "cell $cell: $path has no arc from $input to $output"
+            set delays {}
+            foreach {edge name} {^ rising v falling} {
+                set matched [lmap arc $own {
+                    if {[lrange $arc 2 3] ne [list $input $edge]} continue
+                    lindex $arc 4
+                }]
+                if {[llength $matched] == 0} {
+                    error "cell $cell: $liberty has no arc from $input to $output with a $name output"
+                }
+                lappend delays [format %.7g [tcl::mathfunc::max {*}$matched]]
             }
-            set rise [tcl::mathfunc::max {*}[lmap delays [dict get $found $input] {lindex $delays 0}]]
-            set fall [tcl::mathfunc::max {*}[lmap delays [dict get $found $input] {lindex $delays 1}]]
-            lappend arcs [list $input $output $rise $fall]
+            lappend arcs [list $input $output {*}$delays]
         }
     }
     return $arcs
@@ -325,7 +422,7 @@ proc trecs::verilog::arcs {cell library} {
 
 # modules
 
-proc trecs::verilog::module {cell {library {}}} {
+proc trecs::verilog::module {cell {arcs {}}} {
     variable supplies
     set trees [functions $cell]
     lassign [pins $cell] outputs inputs
@@ -361,9 +458,9 @@ proc trecs::verilog::module {cell {library {}}} {
         lappend lines "    assign $pin = [expression [dict get $trees $pin]];"
     }
 
-    if {[llength $library]} {
+    if {[llength $arcs]} {
         lappend lines "" "    specify"
-        foreach arc [arcs $cell $library] {
+        foreach arc $arcs {
             lassign $arc input output rise fall
             lappend lines "        ($input => $output) = ($rise, $fall);"
         }
@@ -384,7 +481,7 @@ proc trecs::verilog::port_list {ports} {
 
 # library file
 
-proc trecs::verilog::text {table {cells {}} {liberty {}}} {
+proc trecs::verilog::text {table {cells {}} {liberty {}} {folder {}}} {
     variable point
     if {[llength $cells] == 0} {
         set cells [trecs::cell_names]
@@ -393,11 +490,9 @@ proc trecs::verilog::text {table {cells {}} {liberty {}}} {
         error "the cell table $table holds no cells"
     }
     if {$liberty eq ""} {
-        set library {}
         set parts [list "// Generated by tcl/write_verilog.tcl from $table. Do not edit."]
     } else {
-        set library [trecs::liberty::read_file $liberty]
-        check_units $library
+        set found [sta_arcs $liberty $cells $folder]
         lassign $point slew load
         set parts [list \
             "// Generated by tcl/write_verilog.tcl from $table and $liberty. Do not edit." \
@@ -405,12 +500,16 @@ proc trecs::verilog::text {table {cells {}} {liberty {}}} {
     }
     lappend parts "" "`timescale 1ns / 1ps" "`default_nettype none"
     foreach cell $cells {
-        lappend parts "" [module $cell $library]
+        set arcs {}
+        if {$liberty ne ""} {
+            set arcs [arcs $cell $found $liberty]
+        }
+        lappend parts "" [module $cell $arcs]
     }
     lappend parts "" "`default_nettype wire"
     return "[join $parts \n]\n"
 }
 
 proc trecs::verilog::write {path table {cells {}} {liberty {}}} {
-    return [trecs::write_file $path [text $table $cells $liberty]]
+    return [trecs::write_file $path [text $table $cells $liberty [file rootname $path]_arcs]]
 }

@@ -1,4 +1,5 @@
 library ("trecs_cases") {
+    delay_model : "table_lookup";
     /* An entry 0.3132 is arc 3 (A to SUM), table 1 (cell_rise), row 3, column 2. */
     time_unit : "1ns";
     capacitive_load_unit (1, "pf");
@@ -36,6 +37,20 @@ library ("trecs_cases") {
                         "0.1121, 0.1122, 0.1123", \
                         "0.1131, 0.1132, 0.1133");
                 }
+                rise_transition ("del_1_3_3") {
+                    index_1 ("0.0230506, 0.0531329, 0.1224745");
+                    index_2 ("0.0033887, 0.0088218, 0.0229662");
+                    values ("0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05");
+                }
+                fall_transition ("del_1_3_3") {
+                    index_1 ("0.0230506, 0.0531329, 0.1224745");
+                    index_2 ("0.0033887, 0.0088218, 0.0229662");
+                    values ("0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05");
+                }
             }
             timing () {
                 related_pin : "B";
@@ -54,6 +69,20 @@ library ("trecs_cases") {
                     values ("0.2111, 0.2112, 0.2113", \
                         "0.2121, 0.2122, 0.2123", \
                         "0.2131, 0.2132, 0.2133");
+                }
+                rise_transition ("del_1_3_3") {
+                    index_1 ("0.0230506, 0.0531329, 0.1224745");
+                    index_2 ("0.0033887, 0.0088218, 0.0229662");
+                    values ("0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05");
+                }
+                fall_transition ("del_1_3_3") {
+                    index_1 ("0.0230506, 0.0531329, 0.1224745");
+                    index_2 ("0.0033887, 0.0088218, 0.0229662");
+                    values ("0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05");
                 }
             }
         }
@@ -78,6 +107,20 @@ library ("trecs_cases") {
                         "0.3121, 0.3122, 0.3123", \
                         "0.3131, 0.3132, 0.3133");
                 }
+                rise_transition ("del_1_3_3") {
+                    index_1 ("0.0230506, 0.0531329, 0.1224745");
+                    index_2 ("0.0033887, 0.0088218, 0.0229662");
+                    values ("0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05");
+                }
+                fall_transition ("del_1_3_3") {
+                    index_1 ("0.0230506, 0.0531329, 0.1224745");
+                    index_2 ("0.0033887, 0.0088218, 0.0229662");
+                    values ("0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05");
+                }
             }
             timing () {
                 related_pin : "B";
@@ -96,6 +139,20 @@ library ("trecs_cases") {
                     values ("0.4111, 0.4112, 0.4113", \
                         "0.4121, 0.4122, 0.4123", \
                         "0.4131, 0.4132, 0.4133");
+                }
+                rise_transition ("del_1_3_3") {
+                    index_1 ("0.0230506, 0.0531329, 0.1224745");
+                    index_2 ("0.0033887, 0.0088218, 0.0229662");
+                    values ("0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05");
+                }
+                fall_transition ("del_1_3_3") {
+                    index_1 ("0.0230506, 0.0531329, 0.1224745");
+                    index_2 ("0.0033887, 0.0088218, 0.0229662");
+                    values ("0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05");
                 }
             }
         }

@@ -1,4 +1,5 @@
 library ("trecs_cases") {
+    delay_model : "table_lookup";
     time_unit : "1ns";
     capacitive_load_unit (1, "pf");
     lu_table_template ("del_1_2_2") {

@@ -1,4 +1,5 @@
 library ("trecs_cases") {
+    delay_model : "table_lookup";
     time_unit : "1ns";
     capacitive_load_unit (1, "pf");
     lu_table_template ("del_1_3_3") {
@@ -31,6 +32,20 @@ library ("trecs_cases") {
                     values ("0.1111, 0.1112, 0.1113", \
                         "0.1121, 0.1122, 0.1123", \
                         "0.1131, 0.1132, 0.1133");
+                }
+                rise_transition ("del_1_3_3") {
+                    index_1 ("0.0230506, 0.0531329, 0.1224745");
+                    index_2 ("0.0033887, 0.0088218, 0.0229662");
+                    values ("0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05");
+                }
+                fall_transition ("del_1_3_3") {
+                    index_1 ("0.0230506, 0.0531329, 0.1224745");
+                    index_2 ("0.0033887, 0.0088218, 0.0229662");
+                    values ("0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05", \
+                        "0.05, 0.05, 0.05");
                 }
             }
         }

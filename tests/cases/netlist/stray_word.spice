@@ -1,0 +1,10 @@
+* a probe cell written here
+.subckt other A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends other
+.subckt trecs_probe_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.2
++ as=0.1 ps=1.2 w=0.42 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 drawn
+Cw0 A Y 1.2e-16
+.ends trecs_probe_1

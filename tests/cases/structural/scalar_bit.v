@@ -1,5 +1,0 @@
-module trecs_probe (A, Y);
-    input A;
-    output Y;
-    trecs_inv_1 invert (.A(A[0]), .Y(Y));
-endmodule
