@@ -32,14 +32,14 @@ proc trecs::blocks::design {folder top paths models checked} {
     file mkdir $folder
     trecs::write_file $folder/design.ys [join $lines \n]\n
 
-    if {[catch {trecs::run_tool $folder yosys {yosys -s design.ys}} message]} {
+    if {[catch {trecs::run_tool $folder yosys {yosys -s design.ys}} log]} {
         if {![file isfile $folder/yosys.log]} {
-            error $message
+            error $log
         }
         set findings [lsearch -all -inline -regexp [split [trecs::read_file $folder/yosys.log] \n] {ERROR: |^Warning: |^    port }]
-        error "yosys refuses $top: [relative [join [expr {$findings eq {} ? [list $message] : $findings}] \n]]"
+        error "yosys refuses $top: [relative [join [expr {$findings eq {} ? [list $log] : $findings}] \n]]"
     }
-    set warnings [lsearch -all -inline -regexp [split [trecs::read_file $folder/yosys.log] \n] {Warning: }]
+    set warnings [lsearch -all -inline -regexp [split $log \n] {Warning: }]
     if {$warnings ne {}} {
         error "yosys warns about $top:\n[relative [join $warnings \n]]"
     }

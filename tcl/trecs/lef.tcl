@@ -31,13 +31,6 @@ namespace eval trecs::lef {
 
 # reading through OpenROAD
 
-proc trecs::lef::run_folder {name} {
-    variable runs
-    set folder [file join $trecs::root build lef runs $name.[pid].[incr runs]]
-    file mkdir $folder
-    return $folder
-}
-
 # The masters of a LEF as OpenROAD reads it after the platform's technology
 # LEF: a dict of name to width, height, site, class and pins, each pin a
 # list of signal type, IO type and {layer x1 y1 x2 y2 ...} boxes in um.
@@ -129,7 +122,8 @@ proc trecs::lef::merge {out inputs} {
     }
     append text "END LIBRARY\n"
 
-    set folder [run_folder merge]
+    set folder [file rootname $out]_openroad
+    file delete -force $folder
     set masters [masters $folder [trecs::write_file $folder/candidate.lef $text]]
     set problems [check $masters]
     if {[llength $problems]} {
@@ -192,9 +186,10 @@ proc trecs::lef::pin_list {pins} {
 # Every signal pin of every macro offers a point on the tracks; returns
 # {macro pin layer x y} rows.
 proc trecs::lef::pin_access {path} {
+    variable runs
     set rows {}
     set missed {}
-    dict for {name master} [masters [run_folder pins] $path] {
+    dict for {name master} [masters [file join $trecs::root build lef runs pins.[pid].[incr runs]] $path] {
         dict for {pin data} [dict get $master pins] {
             if {[lindex $data 0] ne "SIGNAL"} {
                 continue

@@ -2,9 +2,9 @@
 # project's root, one process a case: a second link_design in one process keeps
 # the first design's module name.
 
-# The kit's xor2_1 and ha_1 have the pins of trecs_xor2_1 and trecs_ha_1 and
-# stand in for them until those cells have a LEF; their masters are renamed
-# back in the files written.
+# The kit's xor2_1 and ha_1, which have the pins of trecs_xor2_1 and
+# trecs_ha_1, stand in for them while the cases are placed, and their
+# masters are renamed back in the files written.
 set platform $::env(FLOW_HOME)/platforms/sky130hd
 set cases tests/cases/block_netlist
 set work build/block_netlist/final_netlists
