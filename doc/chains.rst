@@ -37,7 +37,7 @@ Circuit
    * - Carry in
      - the ramp rises at 0.2 ns and falls at 4.2 ns
    * - Loads
-     - 2 fF to ground on each of the four carry nodes, for the sum gate that each feeds
+     - 2 fF to ground on each of c1 to c4, a fixed load of the bench. The sum gates of the mirror block put the B input of trecs_xor2_1 (3.26 fF in the tt Liberty) on c0 to c3 instead.
    * - Supply
      - one source, Vpwr, feeds the driver and the four cells
    * - Transient
@@ -135,7 +135,7 @@ The figures below are those of `signoff run signoff/trecs.toml` (signoff 1.6c) i
      - 0.471, 0.474
      - 0.201, 0.193
 
-The goals are at most 0.5 of the reference delay, 0.6 of its energy and 0.25 of its energy-delay product, and the mirror meets all three at both corners. Its widths come from the carry sizing sweep of reports/sizing.md, whose rule asks for at most 0.45 of the reference delay. Sign-off computes each ratio from its own rows.
+The goals are at most 0.5 of the reference delay, 0.6 of its energy and 0.25 of its energy-delay product, and the mirror meets all three at both corners on these benches. With the sum gates of the mirror block on c0 to c3 of both chains in place of the 2 fF, it misses the energy-delay goal at tt. Its widths come from the carry sizing sweep of reports/sizing.md, whose rule asks for at most 0.45 of the reference delay. Sign-off computes each ratio from its own rows.
 
 With every device at 0.42 um, point p001 of that sweep, the mirror reaches 690.7 ps and 1261.7 ps, 0.540 and 0.559 of the reference. The review measured 682 ps and 9.8 fJ at tt for those widths, against 690.7 ps and 10.24 fJ here. At the previous landing the decks that `signoff sim signoff/trecs.toml BENCH --corner tt` writes were run again with the schematic of trecs_inv_1 as the driver, and with the layout of trecs_maj3i_1 from commit 9fd50b4, before its B and Y pins moved onto tracks of their own. Those runs gave 682.3 ps and 9.78 fJ, so the extracted driver adds about 0.37 fJ to each chain through its drain and source areas, and the pins' wiring adds 7.6 ps and 0.1 fJ.
 

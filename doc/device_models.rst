@@ -125,20 +125,45 @@ Every device is drawn at L = 0.15 um and falls in the length bin from 0.15 to 0.
      - 1.0
      - 1.0 to 3.0
      - 1.0 to 1.12
+   * - trecs_xor2_1
+     - X2, X4, X6, X7, X9, nfet_01v8
+     - 0.42
+     - 0.42 to 0.55
+     - 0.42 to 0.52
+   * - trecs_xor2_1
+     - X0, X1, X3, X5, X8, pfet_01v8_hvt
+     - 0.64
+     - 0.55 to 1.0
+     - 0.64 to 0.7
+   * - trecs_ha_1
+     - X0, X1, X6, X7, X10, X11, X12, nfet_01v8
+     - 0.42
+     - 0.42 to 0.55
+     - 0.42 to 0.52
+   * - trecs_ha_1
+     - X2, X3, X4, X5, X8, X9, X13, pfet_01v8_hvt
+     - 0.64
+     - 0.55 to 1.0
+     - 0.64 to 0.7
    * - trecs_maj3i_1
-     - X0, X1, X2, X6, X7, nfet_01v8
+     - X0, X3, X6, X8, X9, nfet_01v8
      - 0.42
      - 0.42 to 0.55
      - 0.42 to 0.52
    * - trecs_maj3i_1
-     - X3, X4, X5, X8, X9, pfet_01v8_hvt
+     - X5, X7, pfet_01v8_hvt
      - 0.42
      - 0.42 to 0.55
      - 0.42 to 0.54
+   * - trecs_maj3i_1
+     - X1, X2, X4, pfet_01v8_hvt
+     - 0.64
+     - 0.55 to 1.0
+     - 0.64 to 0.7
 
 The figures come from the same run of `make bins`, through the decks build/bins/bins_ngspice/combined_tt/bins.spice, build/bins/bins_ngspice/combined_ss/bins.spice and build/bins/bins_ngspice/binned_tt/bins.spice.
 
-The inverter's pfet lies on an edge of both sets and ngspice took the bin above the edge in each. The 0.42 um devices lie on the lowest width edge of the continuous set and on an inner edge of the binned set, and ngspice took the bin above. The inverter's nfet lies on an edge of the binned set only. There ngspice took the bin below, from 0.64 to 0.65 um, although the binned nfet_01v8 cards at tt also hold a bin from 0.65 to 0.74 um at this length. A width on an edge therefore does not always fall into the upper bin, which is why the study records the printed bin instead of deriving it.
+The inverter's pfet lies on an edge of both sets and ngspice took the bin above the edge in each. The 0.42 um devices lie on the lowest width edge of the continuous set and on an inner edge of the binned set, and ngspice took the bin above. The 0.64 um pfets lie inside the continuous bin from 0.55 to 1.0 um and on the lower edge of the binned bin from 0.64 to 0.7 um, as the report shows. The inverter's nfet lies on an edge of the binned set only. There ngspice took the bin below, from 0.64 to 0.65 um, although the binned nfet_01v8 cards at tt also hold a bin from 0.65 to 0.74 um at this length. A width on an edge therefore does not always fall into the upper bin, which is why the study records the printed bin instead of deriving it.
 
 Effective width and length
 --------------------------
