@@ -147,7 +147,7 @@ Sign-off runs the benches but does not check their figures against anything else
 Delay
 ~~~~~
 
-tests/delay_estimate.test runs each bench at tt with tcl/trecs/chain.tcl and times the same chain with OpenSTA, through tcl/trecs/timing.tcl. OpenSTA reads the project's tt Liberty, and for chain_maj3 the PDK's as well, with an input transition of 60 ps (the 20% to 80% part of the 100 ps ramp) and 2 fF on each carry node beside the pin capacitance of the next stage. The path delay is the arrival at the fourth carry less the arrival at the driver's output, for each edge. Each edge and delay_ps must lie within 15% of OpenSTA. The figures below are from the run of .ci/run on a clean clone on 2026-12-21, whose OpenSTA logs are build/tests/delay_estimate/sta/BENCH/BENCH.log.
+tests/delay_estimate.test runs each bench at tt with tcl/trecs/chain.tcl and times the same chain with OpenSTA, through tcl/trecs/timing.tcl. OpenSTA reads the project's tt Liberty, and for chain_maj3 the PDK's as well, with an input transition of 60 ps (the 20% to 80% part of the 100 ps ramp) and the bench's 2 fF on each of c1 to c4 beside the pin capacitance of the next stage. The path delay is the arrival at the fourth carry less the arrival at the driver's output, for each edge. Each edge and delay_ps must lie within 15% of OpenSTA. The figures below are from the run of .ci/run on a clean clone on 2026-12-21, whose OpenSTA logs are build/tests/delay_estimate/sta/BENCH/BENCH.log.
 
 .. list-table::
    :header-rows: 1
